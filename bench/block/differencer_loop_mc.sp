@@ -1,0 +1,42 @@
+* Loop differencer offset, one mismatch sample
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
+.temp 27
+.param vsupply=3.3
+.option seed=1
+
+.include ../../build/netlist/bias.spice
+.include ../../build/netlist/differencer_loop.spice
+
+* supplies and bias
+vdd vdd 0 {vsupply}
+ibias vdd vbn 10u
+rbias vdd vbn 10meg
+xbias vbn vbnc vbp vbpc vcg vdd 0 bias
+
+* p fed like a sense input, n open
+vsense sense 0 5
+isp sense sp 0
+rsp sense sp 1meg
+csp sense sp 1p
+vpin sp p 0
+
+vz z 0 1.1
+xdut p n z vbn vbnc vbp vbpc vcg vdd 0 differencer_loop
+
+.control
+set num_threads=1
+
+* offset at zero pin current, referred through the p path gain
+dc isp -10u 10u 10u
+let iz = i(vz)
+let ipin = i(vpin)
+let gain = (iz[2] - iz[0]) / (ipin[2] - ipin[0])
+let offset_ua = 1e6 * (iz[1] / gain - ipin[1])
+echo gain = $&gain
+echo offset_ua = $&offset_ua
+if ( gain < 0.9 | gain > 1.1 )
+  echo error: gain out of range
+end
+.endc
+.end

@@ -1,0 +1,44 @@
+* Sense differencer offset, one mismatch sample
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
+.temp 27
+.param vsupply=3.3
+.option seed=1
+
+.include ../../build/netlist/bias.spice
+.include ../../build/netlist/differencer_sense.spice
+
+* supplies and bias
+vdd vdd 0 {vsupply}
+ibias vdd vbn 10u
+rbias vdd vbn 10meg
+xbias vbn vbnc vbp vbpc vcg vdd 0 bias
+
+* sense-FET models
+vsense sense 0 5
+isp sense p 20u
+rsp sense p 1meg
+csp sense p 1p
+isn sense n 20u
+rsn sense n 1meg
+csn sense n 1p
+
+vz z 0 1.1
+
+xdut p n z vbn vbnc vbp vbpc vcg vdd 0 differencer_sense
+
+.control
+set num_threads=1
+
+* offset at zero input, referred through the p path gain
+dc isp 10u 30u 10u
+let iz = i(vz)
+let gain = (iz[2] - iz[0]) / 20u
+let offset_ua = 1e6 * iz[1] / gain
+echo gain = $&gain
+echo offset_ua = $&offset_ua
+if ( gain < 0.9 | gain > 1.1 )
+  echo error: gain out of range
+end
+.endc
+.end

@@ -1,0 +1,93 @@
+* Quad and mirrors AC testbench
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
+.param vsupply=3.3
+.param vref=1.1
+.param vxphold=1.7
+.param vxnhold=1.1
+
+.include ../../build/netlist/bias.spice
+.include ../../build/netlist/quad.spice
+.include ../../build/netlist/mirrors.spice
+
+* supplies and bias
+vdd vdd 0 {vsupply}
+ibias vdd vbn 10u
+rbias vdd vbn 10meg
+xbias vbn vbnc vbp vbpc vcg vdd 0 bias
+
+* reference gate and z node through its source resistance
+vrq inm 0 {vref}
+vz zsource 0 {vref} ac 1
+rz zsource inp 10k
+
+xquad inp inm da db vbp vdd 0 quad
+xmirrors da db xp xn vbnc vbpc vdd 0 mirrors
+
+* outputs held at their filter levels, current read out of each pin
+vxp xp 0 {vxphold} ac 0
+vxn xn 0 {vxnhold} ac 0
+
+.control
+set num_threads=1
+let failed = 0
+
+* transfer from v to xp and xn
+ac dec 40 1k 1g
+let v = v(inp) - v(inm)
+let gmp = i(vxp) / v
+let gmn = i(vxn) / v
+let gmpmag = mag(gmp)
+let gmnmag = mag(gmn)
+let gmpphase = 180 / pi * cph(gmp)
+let gmnphase = 180 / pi * cph(gmn)
+meas ac gmdc find gmpmag at=1k
+meas ac gmndc find gmnmag at=1k
+meas ac phdc find gmpphase at=1k
+meas ac phndc find gmnphase at=1k
+let gmpole_level = gmdc / sqrt(2)
+let gmnpole_level = gmndc / sqrt(2)
+meas ac fpole when gmpmag=gmpole_level fall=1
+meas ac fnpole when gmnmag=gmnpole_level fall=1
+meas ac ph2m find gmpphase at=2meg
+meas ac phn2m find gmnphase at=2meg
+let excess_xp = ph2m - phdc
+let excess_xn = phn2m - phndc
+if ( phdc > 90 )
+  echo "error: xp is not in phase with v"
+  let failed = failed + 1
+end
+if ( abs(phndc) < 90 )
+  echo "error: xn is not in antiphase with v"
+  let failed = failed + 1
+end
+print gmdc gmndc fpole fnpole excess_xp excess_xn
+
+* output resistance at xp and xn
+alter vz ac = 0
+alter vxp ac = 1
+ac dec 10 100 10meg
+let routxp = 1 / mag(i(vxp))
+meas ac rxp find routxp at=1k
+alter vxp ac = 0
+alter vxn ac = 1
+ac dec 10 100 10meg
+let routxn = 1 / mag(i(vxn))
+meas ac rxn find routxn at=1k
+print rxp rxn
+if ( rxp < 20meg )
+  echo "warning: xp output resistance below 20 MOhm"
+end
+if ( rxn < 20meg )
+  echo "warning: xn output resistance below 20 MOhm"
+end
+
+if ( failed > 0 )
+  echo "mirrors: FAIL"
+else
+  echo "mirrors: done"
+end
+.endc
+
+.end

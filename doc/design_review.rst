@@ -1,0 +1,82 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and once more in a second round on the plan and
+the specification. Each finding below names the failing case, how serious it is, the fix taken,
+and the test or run of this project that covers it. Where a finding is covered only by a later
+part, the part is on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - In-loop mirrors sized for 0.18 uA of offset put their poles at 4 to 11 MHz, so the loop's
+       excess phase raises Q toward 1.4 and f3db to 2.9 MHz at ss_cold.
+     - breaks f3db or offset_sigma
+     - In-loop devices are sized for the binding 0.4 uA, with their poles at 15 MHz or more.
+       Large areas go only where no signal passes. The capacitors and gm are centred on the
+       measured f3db, not on f0.
+     - ``ac`` bench at every corner, which prints ``peak_db`` beside ``f3db_mhz``; ``step``
+       bench; ``offset`` run
+   * - DR2
+     - A 40 uA tail in follower A sources and sinks only the full-scale 20 uA, so vret slews
+       and iout clips on the THD peaks.
+     - breaks thd and the follower
+     - Follower A has a tail of 80 uA or more with folded branches to match.
+     - ``follower`` bench, which draws +20 and -20 uA from vret; ``thd`` at every corner
+   * - DR3
+     - The offset table counted 6 sources, but 28 devices carry current in the DC path.
+     - costs offset margin
+     - All 28 devices are counted, and each differencer's bias suits its own input range
+       (about 10 uA in CDTA1, 25 uA in CDTA2).
+     - ``offset`` run of 40 seeds, which prints each sample's offset and gain; the per-device
+       breakdown in ``doc/design_notes.rst``
+   * - DR4
+     - At ff_hot Vdsat is about 1.4 times larger and gm 17% lower, so the xp2 sink leaves
+       saturation at the negative peak.
+     - breaks the xp2 sink
+     - Rload is 5 kOhm. The z window is 0.85 to 1.25 V with vrefin at 1.1 V. Signal sinks
+       use wide-swing cascodes with a temperature-tracking cascode bias.
+     - headroom table at ss_cold and ff_hot in ``doc/design_notes.rst``; ``thd`` and ``dc_gain``
+       at ff_hot
+   * - DR5
+     - An ammeter in series with Rload alone misses the current of the 2 pF across it, which
+       lowers the measured f3db by 2 to 4.5%.
+     - bench does not measure its row
+     - The 0 V ammeter sits between the iout pin and the R||C load in every bench.
+     - ``bench/harness.spice``, which every filter bench includes
+   * - DR6
+     - With the xn1 damping, the loop gain at 100 kHz is only 14, so the quads alone set THD.
+     - costs THD margin
+     - The quad's tail current is chosen between THD and offset, and the quad's compression is
+       shown in a block bench.
+     - ``thd`` bench at every corner; ``bench/block/quad_iv.sp`` at three corners
+   * - DR7
+     - The crossings (cold with low passives, hot with high passives, fast and hot at 3.0 V)
+       land near 1.4 and 2.9 MHz.
+     - breaks f3db at a crossing
+     - The measured f3db is centred, and the quad's length is chosen in the pfet bin whose
+       ute is nearest -1.2. The crossings are run before the corners count as closed.
+     - not built yet: the crossings run comes with the corners (``crossings`` on
+       ``signoff/pending``)
+   * - DR8
+     - The offset bench could pass on a dead filter, or on identical samples, because one
+       operating point per sample lowers the spread when a sample is dead.
+     - offset_sigma could pass falsely
+     - Each sample is divided by its own gain from a +10 and -10 uA step. Project rows hold
+       that gain between 0.9 and 1.1 and z1, z2, vrq and vret inside their windows in every
+       sample.
+     - rows ``offset_gain``, ``offset_z1``, ``offset_z2``, ``offset_vrq`` and ``offset_vret``;
+       the planted fault ``tests/faults/dead_bias.patch``, which must fail ``offset_gain``
+   * - DR9
+     - The step bench ramped the sense currents with vdd, but the function rows hold both
+       inputs at 20 uA during the ramp.
+     - bench does not measure its row
+     - Both sense currents are 20 uA from t = 0.
+     - ``bench/step.sp``

@@ -1,0 +1,4 @@
+title = "Garbled"
+ports = ["a", "vss"
+[[nfet]
+name = MN
