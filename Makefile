@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist schematics signoff test clean
+.PHONY: all netlist schematics signoff test blocks clean
 
 all: signoff
 
@@ -35,6 +35,10 @@ test: netlist
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || exit 1; \
 	done
+
+# block testbenches at the locked corners, outside CI
+blocks: netlist
+	python3 bench/block/run.py
 
 clean:
 	rm -rf build

@@ -8,21 +8,21 @@
 .include ../../build/netlist/bias.spice
 .include ../../build/netlist/differencer_loop.spice
 
-* supplies and bias
+* Power the cell and bias it from 10 uA
 vdd vdd 0 {vsupply}
 vcell vdd vddcell 0
 ibias vdd vbn 10u
 rbias vdd vbn 10meg
 xbias vbn vbnc vbp vbpc vcg vdd 0 bias
 
-* p fed like a sense input, n left open as in the filter
+* Feed p like a sense input and leave n open, as in the filter
 vsense sense 0 5
 isp sense sp dc 0 ac 1 pulse(20u -20u 1u 20n 20n 2u 10u)
 rsp sense sp 1meg
 csp sense sp 1p
 vpin sp p 0
 
-* z held, Iz read out of the pin
+* Hold z and read Iz out of the pin
 vz z 0 {vzhold}
 xdut p n z vbn vbnc vbp vbpc vcg vddcell 0 differencer_loop
 
@@ -31,7 +31,7 @@ set num_threads=1
 set noaskquit
 let failed = 0
 
-* operating point at zero source current
+* Take the operating point at zero source current
 op
 let iz0 = i(vz)
 let isupply = i(vcell)
@@ -42,7 +42,7 @@ echo vp = $&v(p)
 echo vn = $&v(n)
 echo vmirror = $&v(xdut.mirror)
 
-* transfer from +25 to -20 uA, with the local gain at every step
+* Sweep p from -20 to +25 uA and check the local gain at every step
 dc isp -20u 25u 1u
 let ipin = i(vpin)
 let iz = i(vz)
@@ -68,12 +68,12 @@ if ( slope_min < 0.99 | slope_max > 1.01 )
   let failed = failed + 1
 end
 
-* z output resistance over the window
+* Sweep z across its window for the output resistance
 dc vz 0.85 1.25 0.4
 let rout = 0.4 / (i(vz)[0] - i(vz)[1])
 echo rout = $&rout
 
-* p path response
+* Find the p path bandwidth
 ac dec 40 100k 1g
 let hp_db = db(i(vz))
 let f3db_p = -1
@@ -83,17 +83,22 @@ if ( f3db_p < 0 )
   let failed = failed + 1
 end
 
-* step from +20 to -20 uA and back, 20 ns edges
+* Step p from +20 to -20 uA and back with 20 ns edges
 tran 2n 5u
 let ipin_step = i(vpin)
 let iz_step = i(vz)
-let settle_low = -1
-let settle_high = -1
+let iz_low = 1
+let ipin_low = 1
+let iz_high = 1
+let ipin_high = 1
 meas tran iz_low avg iz_step from = 2.5u to = 3u
 meas tran ipin_low avg ipin_step from = 2.5u to = 3u
 meas tran iz_high avg iz_step from = 4.5u to = 5u
 meas tran ipin_high avg ipin_step from = 4.5u to = 5u
-meas tran iz_min min iz_step from = 0.9u to = 3.1u
+if ( iz_low > 0.5 | ipin_low > 0.5 | iz_high > 0.5 | ipin_high > 0.5 )
+  echo error: a step measure failed
+  let failed = failed + 1
+end
 let step_gain = (iz_high - iz_low) / (ipin_high - ipin_low)
 echo step_gain = $&step_gain
 if ( step_gain < 0.99 | step_gain > 1.01 )
@@ -101,7 +106,7 @@ if ( step_gain < 0.99 | step_gain > 1.01 )
   let failed = failed + 1
 end
 
-* headroom at +-20 uA and both ends of the z window
+* Print headroom at +-20 uA and both ends of the z window
 foreach vzcase 0.85 1.25
   foreach source 20u -20u
     alter vz dc = $vzcase

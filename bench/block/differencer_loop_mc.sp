@@ -8,26 +8,27 @@
 .include ../../build/netlist/bias.spice
 .include ../../build/netlist/differencer_loop.spice
 
-* supplies and bias
+* Power the cell and bias it from 10 uA
 vdd vdd 0 {vsupply}
 ibias vdd vbn 10u
 rbias vdd vbn 10meg
 xbias vbn vbnc vbp vbpc vcg vdd 0 bias
 
-* p fed like a sense input, n open
+* Feed p like a sense input and leave n open
 vsense sense 0 5
 isp sense sp 0
 rsp sense sp 1meg
 csp sense sp 1p
 vpin sp p 0
 
+* Hold z at the centre of its window
 vz z 0 1.1
 xdut p n z vbn vbnc vbp vbpc vcg vdd 0 differencer_loop
 
 .control
 set num_threads=1
 
-* offset at zero pin current, referred through the p path gain
+* Refer Iz at zero pin current through the p path gain
 dc isp -10u 10u 10u
 let iz = i(vz)
 let ipin = i(vpin)

@@ -9,14 +9,14 @@
 .include ../../build/netlist/bias.spice
 .include ../../build/netlist/differencer_sense.spice
 
-* supplies and bias
+* Power the cell and bias it from 10 uA
 vdd vdd 0 {vsupply}
 vcell vdd vddcell 0
 ibias vdd vbn 10u
 rbias vdd vbn 10meg
 xbias vbn vbnc vbp vbpc vcg vdd 0 bias
 
-* sense-FET models, with ammeters at the pins
+* Feed both inputs from sense-FET models, with ammeters at the pins
 vsense sense 0 5
 isp sense sp {icm} ac 1
 rsp sense sp 1meg
@@ -27,11 +27,11 @@ rsn sense sn 1meg
 csn sense sn 1p
 vnin sn n 0
 
-* z held, Iz read out of the pin
+* Hold z and read Iz out of the pin
 vz z 0 {vzhold}
 xdut p n z vbn vbnc vbp vbpc vcg vddcell 0 differencer_sense
 
-* second copy for the n path response in the same AC run
+* Drive a second copy on n, so both path responses come from one AC run
 isp2 sense sp2 {icm}
 rsp2 sense sp2 1meg
 csp2 sense sp2 1p
@@ -46,7 +46,7 @@ set num_threads=1
 set noaskquit
 let failed = 0
 
-* operating point at zero input
+* Take the operating point at zero input
 op
 let iz0 = i(vz)
 let isupply = i(vcell)
@@ -58,7 +58,7 @@ echo vcg = $&v(vcg)
 echo vmirror = $&v(xdut.mirror)
 set iz0_value = "$&iz0"
 
-* p path gain and input resistance, +-10 uA
+* Step p by +-10 uA for its gain and input resistance
 dc isp 10u 30u 20u
 let alpha_p = (i(vz)[1] - i(vz)[0]) / (i(vpin)[1] - i(vpin)[0])
 let alpha_p_source = (i(vz)[1] - i(vz)[0]) / 20u
@@ -67,7 +67,7 @@ echo alpha_p = $&alpha_p
 echo alpha_p_source = $&alpha_p_source
 echo rin_p = $&rin_p
 
-* n path gain and input resistance
+* Step n the same way
 dc isn 10u 30u 20u
 let alpha_n = -(i(vz)[1] - i(vz)[0]) / (i(vnin)[1] - i(vnin)[0])
 let alpha_n_source = -(i(vz)[1] - i(vz)[0]) / 20u
@@ -76,12 +76,12 @@ echo alpha_n = $&alpha_n
 echo alpha_n_source = $&alpha_n_source
 echo rin_n = $&rin_n
 
-* z output resistance over the window
+* Sweep z across its window for the output resistance
 dc vz 0.85 1.25 0.4
 let rout = 0.4 / (i(vz)[0] - i(vz)[1])
 echo rout = $&rout
 
-* common-mode step, 20 to 40 uA on both inputs
+* Raise both inputs from 20 to 40 uA
 alter isp dc = 40u
 alter isn dc = 40u
 op
@@ -90,7 +90,7 @@ echo cm_change_ua = $&cm_change_ua
 alter isp dc = 20u
 alter isn dc = 20u
 
-* path responses and the mirror pole from their ratio
+* Compare the two path responses for the mirror pole
 ac dec 40 100k 1g
 let hp = i(vz)
 let hn = -i(vz2)
@@ -101,6 +101,8 @@ let ratio_phase = 180 / pi * cph(hn / hp)
 let f3db_p = -1
 let f3db_n = -1
 let f_mirror = -1
+let ratio_2meg_db = 99
+let ratio_2meg_deg = 99
 meas ac f3db_p when hp_db = -3.0103 fall = 1
 meas ac f3db_n when hn_db = -3.0103 fall = 1
 meas ac f_mirror when ratio_phase = -45 fall = 1
@@ -110,8 +112,12 @@ if ( f3db_p < 0 | f3db_n < 0 | f_mirror < 0 )
 end
 meas ac ratio_2meg_db find ratio_db at = 2e6
 meas ac ratio_2meg_deg find ratio_phase at = 2e6
+if ( ratio_2meg_db > 90 | ratio_2meg_deg > 90 )
+  echo error: a 2 MHz measure failed
+  let failed = failed + 1
+end
 
-* headroom at full swing and both ends of the z window
+* Print headroom at full swing and both ends of the z window
 foreach vzcase 0.85 1.25
   foreach swing 1 -1
     alter vz dc = $vzcase

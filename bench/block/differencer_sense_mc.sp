@@ -8,13 +8,13 @@
 .include ../../build/netlist/bias.spice
 .include ../../build/netlist/differencer_sense.spice
 
-* supplies and bias
+* Power the cell and bias it from 10 uA
 vdd vdd 0 {vsupply}
 ibias vdd vbn 10u
 rbias vdd vbn 10meg
 xbias vbn vbnc vbp vbpc vcg vdd 0 bias
 
-* sense-FET models
+* Feed both inputs from sense-FET models
 vsense sense 0 5
 isp sense p 20u
 rsp sense p 1meg
@@ -23,6 +23,7 @@ isn sense n 20u
 rsn sense n 1meg
 csn sense n 1p
 
+* Hold z at the centre of its window
 vz z 0 1.1
 
 xdut p n z vbn vbnc vbp vbpc vcg vdd 0 differencer_sense
@@ -30,7 +31,7 @@ xdut p n z vbn vbnc vbp vbpc vcg vdd 0 differencer_sense
 .control
 set num_threads=1
 
-* offset at zero input, referred through the p path gain
+* Refer the zero-input Iz through the p path gain
 dc isp 10u 30u 10u
 let iz = i(vz)
 let gain = (iz[2] - iz[0]) / 20u
