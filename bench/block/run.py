@@ -11,17 +11,35 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 
-# Transistor process, supply and temperature of each locked corner
-CORNERS = {"tt": ("tt", 3.3, 27), "ss_cold": ("ss", 3.0, -40), "ff_hot": ("ff", 3.6, 125)}
+# Transistor process, supply, temperature and passives of each locked corner
+CORNERS = {"tt": ("tt", 3.3, 27, "nom"), "ss_cold": ("ss", 3.0, -40, "high"), "ff_hot": ("ff", 3.6, 125, "low")}
+PASSIVES = {"nom": "typical", "high": "high", "low": "low"}
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(-?[\d.]+(?:e[-+]?\d+)?)\s*$")
+
+
+def models(library, section, passive):
+    """A section of the kit's model library written out, with its passives moved to the corner's.
+
+    The kit pairs its passive corners only with typical transistors, so they are swapped in here.
+    """
+    body = re.search(rf"(?ms)^\.lib {section}[ \t]*$(.*?)^\.endl", library.read_text())
+    if not body:
+        raise SystemExit(f"run: {library} has no section {section}")
+    lines = []
+    for line in body[1].strip().split("\n"):
+        if line.startswith(".include "):
+            line = f".include {library.parent / line.split()[1]}"
+        lines.append(line.replace("res_nom", f"res_{passive}").replace("cap_nom", f"cap_{passive}")
+                     .replace("res_typical__cap_typical", f"res_{PASSIVES[passive]}__cap_{PASSIVES[passive]}"))
+    return "\n".join(lines)
 
 
 def prepare(deck, corner, seed):
     """The deck's text at a corner: its model section, temperature, supply and seed replaced."""
-    process, supply, temperature = CORNERS[corner]
+    process, supply, temperature, passive = CORNERS[corner]
     text = deck.read_text()
     section = process + "_mm" if seed else process
-    text, libs = re.subn(r"(?m)^(\.lib\s+\S+\s+)\w+\s*$", lambda match: match[1] + section, text)
+    text, libs = re.subn(r"(?m)^\.lib\s+(\S+)\s+\w+\s*$", lambda match: models(Path(match[1]), section, passive), text)
     text, temps = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temperature}", text)
     text, supplies = re.subn(r"(?m)^\.param\s+(vsupply|vdd)\s*=\s*\S+", lambda match: f".param {match[1]}={supply}", text)
     if (libs, temps, supplies) != (1, 1, 1):
@@ -39,8 +57,11 @@ def run(deck, corner, seed=0):
     (folder / deck.name).write_text(prepare(deck, corner, seed))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=600)
     (folder / "run.log").write_text(done.stdout + done.stderr)
-    failed = done.returncode != 0 or re.search(r"(?mi)^(error|.*failed)", done.stdout)
     values = {match[1]: float(match[2]) for match in map(VALUE.match, done.stdout.split("\n")) if match}
+
+    # A deck flags its own failed measures as a figure named failed or failed_measures
+    flagged = any(values.get(name, 0) for name in ("failed", "failed_measures"))
+    failed = done.returncode != 0 or flagged or re.search(r"(?mi)^\s*error\b|failed!|=\s*failed\s*$", done.stdout)
     return folder, values, bool(failed)
 
 
