@@ -5,11 +5,11 @@
 .subckt bohlin inp inn iout vret vrefin ibias vdd vss
 
 * bias from the one bench current; ibias is the nfet source gate line
-xbias ibias vbnc vbp vbpc vcg vdd vss bias
+xbias ibias vbnc vbp vbpc vbnm vbpm vcg vdd vss bias
 
 * two CDTAs; both feedback outputs return to z1
-xcdta1 inp inn z1 xp1 z1 vrq ibias vbnc vbp vbpc vcg vdd vss cdta_sense
-xcdta2 xp1 open2 z2 iout z1 vrq ibias vbnc vbp vbpc vcg vdd vss cdta_loop
+xcdta1 inp inn z1 xp1 z1 vrq ibias vbnc vbp vbpc vbnm vbpm vcg vdd vss cdta_sense
+xcdta2 xp1 open2 z2 iout z1 vrq ibias vbnc vbp vbpc vbnm vbpm vcg vdd vss cdta_loop
 
 * integrating capacitors; C2 is two units of C1 so that C1/C2 sets Q
 xc1 z1 vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55 mf=1

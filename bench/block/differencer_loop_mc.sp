@@ -12,7 +12,7 @@
 vdd vdd 0 {vsupply}
 ibias vdd vbn 10u
 rbias vdd vbn 10meg
-xbias vbn vbnc vbp vbpc vcg vdd 0 bias
+xbias vbn vbnc vbp vbpc vbnm vbpm vcg vdd 0 bias
 
 * Feed p like a sense input and leave n open
 vsense sense 0 5

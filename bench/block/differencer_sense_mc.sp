@@ -12,7 +12,7 @@
 vdd vdd 0 {vsupply}
 ibias vdd vbn 10u
 rbias vdd vbn 10meg
-xbias vbn vbnc vbp vbpc vcg vdd 0 bias
+xbias vbn vbnc vbp vbpc vbnm vbpm vcg vdd 0 bias
 
 * Feed both inputs from sense-FET models
 vsense sense 0 5

@@ -15,7 +15,7 @@
 vdd vdd 0 {vsupply}
 ibias vdd vbn 10u
 rbias vdd vbn 10meg
-xbias vbn vbnc vbp vbpc vcg vdd 0 bias
+xbias vbn vbnc vbp vbpc vbnm vbpm vcg vdd 0 bias
 
 * reference gate and z node through its source resistance
 vrq inm 0 {vref}
@@ -23,7 +23,7 @@ vz zsource 0 {vref} ac 1
 rz zsource inp 10k
 
 xquad inp inm da db vbp vdd 0 quad
-xmirrors da db xp xn vbnc vbpc vdd 0 mirrors
+xmirrors da db xp xn vbnm vbpm vdd 0 mirrors
 
 * outputs held at their filter levels, current read out of each pin
 vxp xp 0 {vxphold} ac 0

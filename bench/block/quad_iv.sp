@@ -17,7 +17,7 @@ vquadsupply vdd vddquad 0
 vmirrorsupply vdd vddmirrors 0
 ibias vdd vbn 10u
 rbias vdd vbn 10meg
-xbias vbn vbnc vbp vbpc vcg vdd 0 bias
+xbias vbn vbnc vbp vbpc vbnm vbpm vcg vdd 0 bias
 
 * reference gate and z node through its source resistance
 vrq inm 0 {vref}
@@ -25,7 +25,7 @@ vz zsource 0 {vref}
 rz zsource inp 10k
 
 xquad inp inm da db vbp vddquad 0 quad
-xmirrors da db xp xn vbnc vbpc vddmirrors 0 mirrors
+xmirrors da db xp xn vbnm vbpm vddmirrors 0 mirrors
 
 * outputs held at their filter levels, current read out of each pin
 vxp xp 0 {vxphold}
@@ -42,10 +42,12 @@ let level = vref - swing
 set vzlow = $&level
 let level = vref + swing
 set vzhigh = $&level
-let level = vref - 0.1
+let level = vref - swing
 set vxplow = $&level
-let level = vref + 0.1
+let level = vref + swing
 set vxphigh = $&level
+set vxnlow = 0.85
+set vxphold = 1.75
 set vref = $&vref
 set worst = 10
 
@@ -104,15 +106,17 @@ let hd3_02 = 20 * log10(g3fit * 0.04 / (4 * gmfit))
 let hd3_024 = 20 * log10(g3fit * 0.0576 / (4 * gmfit))
 print gmfit g3fit hd3_02 hd3_024
 
-* headroom at full swing: z low and high, xp at the CDTA1 and CDTA2 levels
+* headroom at full swing: z low and high, xn down to 0.85 V, xp at the CDTA1 and CDTA2 levels
 foreach state 1 2 3 4
   if ( $state = 1 )
     alter vz dc = $vzlow
-    alter vxn dc = $vzlow
+    alter vxn dc = $vxnlow
+    alter vxp dc = $vxphold
   end
   if ( $state = 2 )
     alter vz dc = $vzhigh
     alter vxn dc = $vzhigh
+    alter vxp dc = $vxphold
   end
   if ( $state = 3 )
     alter vz dc = $vzlow
