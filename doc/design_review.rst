@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and once more in a second round on the plan and
-the specification. Each finding below names the failing case, how serious it is, the fix taken,
-and the test or run of this project that covers it. Where a finding is covered only by a later
-part, the part is on ``signoff/pending``.
+Findings DR1 to DR9 come from the review of the plan before any design work, and DR10 from a
+second reading of the plan and the specification, which was then checked here in simulation.
+Each finding names the failing case, how serious it is, the fix taken, and the test or run of
+this project that covers it. Where a finding is covered only by a later part, the part is on
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -80,3 +81,14 @@ part, the part is on ``signoff/pending``.
      - bench does not measure its row
      - Both sense currents are 20 uA from t = 0.
      - ``bench/step.sp``
+   * - DR10
+     - Follower A's closed-loop output impedance is about 1/Gm of its OTA, and it holds at DC,
+       so full-scale output current moves vret away from vrefin. A current-limit comparator
+       whose threshold is set against vrefin then trips early, and no row sees it because every
+       row reads the current through the ammeter. The case held with a smaller shift than it
+       predicts: the output impedance is 1.2 to 1.7 kOhm, and vret moves 24 to 34 mV at 20 uA.
+     - misleads the user of iout
+     - The output voltage is defined as V(iout) - V(vret), and the README's port table gives
+       vret's output impedance. The xp2 headroom is budgeted for iout at vrefin +- 0.2 V.
+     - row ``vret_shift`` (``dcgain`` bench at every corner); the mirrors' headroom table in
+       ``doc/design_notes.rst``

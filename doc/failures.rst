@@ -50,3 +50,23 @@ DC gain read at twice the step
 The first dcgain bench swept one source that adds to inp and takes from inn, so a 10 uA sweep
 was a 20 uA differential change and the bench printed a gain of 2. The sweep is now 5 uA each
 way for 10 uA differential.
+
+Offset above its limit
+----------------------
+
+The first cut gave 0.73 uA sigma against the specification's 0.4 uA (``offset`` bench, 40 seeds
+at tt). Its mirror copies ran near gm/Id 9, where a threshold error moves the current most, and
+contributed about 0.42 uA per CDTA. A first move to gm/Id 4.5 on the nfet copies (W = 20,
+L = 7) left the xp2 sink 0.14 V short of saturation at ff_hot with iout at 0.9 V. The copies were
+then set to gm/Id 5.3 (W = 24, L = 6) with wide cascodes, and the pfet flip pairs to gm/Id 2
+(W = 12, L = 6), on new cascode lines vbnm and vbpm. The row now gives 0.395 uA.
+
+Corner frequency raised by the slower mirrors
+---------------------------------------------
+
+The strong-inversion mirrors moved their poles from 30 to 54 MHz down to 15 to 24 MHz, so the
+loop's excess phase raised f3db by 6 to 8% (2.15 to 2.35 MHz) and the peaking to 1.1 dB at
+ff_hot. The MIM units were enlarged from 55 to 57 um square, which centres f3db again at 1.98
+to 2.17 MHz with 0.44 to 0.94 dB of peaking. This costs about 0.6 dB of THD (-49.5 dB at tt),
+because the loop gain at 100 kHz falls with C2, so the stretch row of -50 dB is now missed at
+every corner.
