@@ -86,7 +86,8 @@ this project that covers it. Where a finding is covered only by a later part, th
        so full-scale output current moves vret away from vrefin. A current-limit comparator
        whose threshold is set against vrefin then trips early, and no row sees it because every
        row reads the current through the ammeter. The case held with a smaller shift than it
-       predicts: the output impedance is 1.2 to 1.7 kOhm, and vret moves 24 to 34 mV at 20 uA.
+       predicts: on the schematic the output impedance is 1.2 to 1.7 kOhm (``follower`` bench), and
+       vret moves 24 to 34 mV at 20 uA (``dcgain`` bench).
      - misleads the user of iout
      - The output voltage is defined as V(iout) - V(vret), and the README's port table gives
        vret's output impedance. The xp2 headroom is budgeted for iout at vrefin +- 0.2 V.

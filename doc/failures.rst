@@ -1,7 +1,8 @@
 Design failures
 ===============
 
-Each failure met while the first cut was built, with its cause and its fix.
+Each failure met while the first cut was built, with its cause and its fix. Every figure here is
+from the schematic, in the bench or block bench that the note names.
 
 Mirror bottoms starved of headroom
 ----------------------------------
@@ -65,7 +66,7 @@ Corner frequency raised by the slower mirrors
 ---------------------------------------------
 
 The strong-inversion mirrors moved their poles from 30 to 54 MHz down to 15 to 24 MHz, so the
-loop's excess phase raised f3db by 6 to 8% (2.15 to 2.35 MHz) and the peaking to 1.1 dB at
+loop's excess phase raised f3db by 6 to 8% (2.15 to 2.35 MHz, ``ac`` bench) and the peaking to 1.1 dB at
 ff_hot. The MIM units were enlarged from 55 to 57 um square, which centres f3db again at 1.98
 to 2.17 MHz with 0.44 to 0.94 dB of peaking. This costs about 0.6 dB of THD (-49.5 dB at tt),
 because the loop gain at 100 kHz falls with C2, so the stretch row of -50 dB is now missed at

@@ -13,20 +13,17 @@ spec.loader.exec_module(run)
 CASES = ROOT / "tests" / "cases"
 
 
-def test_slow_cold_corner():
-    print("block bench at ss_cold")
-    text = run.prepare(CASES / "block_bench.sp", "ss_cold", 0)
-    assert "parameters_fet_ss.spice" in text and "parameters_res_high.spice" in text
-    assert "res_high__cap_high.spice" in text and "res_nom" not in text
-    assert ".temp -40\n" in text and ".param vsupply=3.0\n" in text
-
-
-def test_fast_hot_corner():
-    print("block bench at ff_hot")
-    text = run.prepare(CASES / "block_bench.sp", "ff_hot", 0)
-    assert "parameters_fet_ff.spice" in text and "parameters_cap_low.spice" in text
-    assert "res_low__cap_low.spice" in text and "fet_ss" not in text
-    assert ".temp 125\n" in text and ".param vsupply=3.6\n" in text
+@pytest.mark.parametrize("corner, present, absent, lines", [
+    ("ss_cold", ["parameters_fet_ss.spice", "parameters_res_high.spice", "res_high__cap_high.spice"],
+     "res_nom", [".temp -40\n", ".param vsupply=3.0\n"]),
+    ("ff_hot", ["parameters_fet_ff.spice", "parameters_cap_low.spice", "res_low__cap_low.spice"],
+     "fet_ss", [".temp 125\n", ".param vsupply=3.6\n"]),
+])
+def test_corner_sets_models_temperature_and_supply(corner, present, absent, lines):
+    print(f"block bench at {corner}")
+    text = run.prepare(CASES / "block_bench.sp", corner, 0)
+    assert all(name in text for name in present) and absent not in text
+    assert all(line in text for line in lines)
 
 
 def test_mismatch_sample_takes_its_seed():

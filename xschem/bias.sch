@@ -141,7 +141,7 @@ N 0 690 0 710 {lab=vss}
 C {lab_pin.sym} 0 710 1 0 {name=l12_m lab=vss}
 N -20 660 -50 660 {lab=vss}
 C {lab_pin.sym} -50 660 2 0 {name=l12_b lab=vss}
-T {about 50 kOhm, so vcg sits near 0.5 V and the sense inputs near 1.7 V} 70 700 0 0 0.2 0.2 {layer=8}
+T {about 50 kOhm, so vcg sits near 0.5 V and the sense inputs near 1.9 V} 70 700 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/res_high_po.sym} 420 660 0 0 {name=R2 W=0.69 L=60 model=res_high_po spiceprefix=X mult=1}
 N 420 630 420 610 {lab=vbnm}
 C {lab_pin.sym} 420 610 3 0 {name=l13_p lab=vbnm}

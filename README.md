@@ -69,9 +69,9 @@ Rows that the specification does not hold but this project adds:
 
 | pin | direction | level | notes |
 |---|---|---|---|
-| `inp`, `inn` | current in | 20 uA common mode, 20 uA differential at full scale | low impedance (1.3 to 1.9 kOhm), near 1.7 V |
+| `inp`, `inn` | current in | 20 uA common mode, 20 uA differential at full scale | low impedance (1.3 to 1.9 kOhm, differencer block benches), near 1.9 V |
 | `iout` | current out | +-20 uA full scale | into your load returned to `vret`; the output voltage is V(iout) - V(vret) |
-| `vret` | voltage out | vrefin at zero output | load return; sources and sinks the output current through an output impedance of 1.2 to 1.7 kOhm |
+| `vret` | voltage out | vrefin at zero output | load return; sources and sinks the output current through an output impedance of 1.2 to 1.7 kOhm (`follower` bench) |
 | `vrefin` | voltage in | 1.1 V | reference for `vret` and the quads, taken through 10 kOhm in the benches |
 | `ibias` | current in | 10 uA sunk | the one bias current, constant over temperature |
 | `vdd`, `vss` | supply | 3.0 to 3.6 V | |
