@@ -5,7 +5,8 @@ Findings DR1 to DR9 come from the review of the plan before any design work, and
 second reading of the plan and the specification, which was then checked here in simulation.
 Each finding names the failing case, how serious it is, the fix taken, and the test or run of
 this project that covers it. Where a finding is covered only by a later part, the part is on
-``signoff/pending``.
+``signoff/pending``. Figures in the failing-case column are the review's estimates from the
+plan, except where a bench is named.
 
 .. list-table::
    :header-rows: 1

@@ -2,13 +2,14 @@ Design failures
 ===============
 
 Each failure met while the first cut was built, with its cause and its fix. Every figure here is
-from the schematic, in the bench or block bench that the note names.
+from the schematic, in the bench or block bench that the note names, as the circuit stood then.
 
 Mirror bottoms starved of headroom
 ----------------------------------
 
 The first mirrors ran their bottom devices at 2.5 times the unit density, and were left with
-0.03 V (nfet) and -0.03 V (pfet) over Vdsat at the current peak. The cascode lines vbnc and
+0.03 V (nfet) and -0.03 V (pfet) over Vdsat at the current peak (headroom states of
+``bench/block/quad_iv.sp``). The cascode lines vbnc and
 vbpc leave room only for unit-density bottoms. The bottoms were moved to unit density.
 
 Body effect on the pfet cascodes
@@ -16,27 +17,28 @@ Body effect on the pfet cascodes
 
 With the pfet cascodes' wells at vdd the flip bottoms kept only 0.10 V at ss_cold, because the
 bias cell's vbpc diode has no body effect. Each pfet cascode now sits in its own well tied to
-its source, which raised the bottoms to 0.20 V.
+its source, which raised the bottoms to 0.20 V (same bench).
 
 Quad gm too high at L = 6
 -------------------------
 
-At L = 6 um the quad gave 108 uS. It was moved to L = 7 um in the same model bin, which gives
+At L = 6 um the quad gave 108 uS (``bench/block/quad_iv.sp``). It was moved to L = 7 um in the same model bin, which gives
 99 uS at tt.
 
 Follower phase margin
 ---------------------
 
 With 2 um cascodes and mirror devices and 3.5 pF of compensation the follower had 58 to 60
-degrees at 22 MHz, because the 230 fF of gate capacitance put the second poles at 100 to
-170 MHz. Halving L at the same W/L raised the margin to 67 degrees with no loss of headroom.
+degrees at 22 MHz (``follower`` bench), because the 230 fF of gate capacitance put the second
+poles at 100 to 170 MHz. Halving L at the same W/L raised the margin to 67 degrees with no loss
+of headroom.
 
 Follower B load underestimated
 ------------------------------
 
-Follower B was first compensated for 400 fF on vrq, but the two quads present 0.93 to 1.0 pF.
-The follower bench now loads B with 1 pF and the compensation capacitor was reduced from 2.74
-to 2.45 pF, so that B stays above 20 MHz at ff_hot.
+Follower B was first compensated for 400 fF on vrq, but the two quads present an estimated 0.93
+to 1.0 pF of gate capacitance. The follower bench now loads B with 1 pF and the compensation
+capacitor was reduced from 2.74 to 2.45 pF, so that B stays above 20 MHz at ff_hot.
 
 Measures lost in ngspice
 ------------------------
@@ -58,8 +60,9 @@ Offset above its limit
 The first cut gave 0.73 uA sigma against the specification's 0.4 uA (``offset`` bench, 40 seeds
 at tt). Its mirror copies ran near gm/Id 9, where a threshold error moves the current most, and
 contributed about 0.42 uA per CDTA. A first move to gm/Id 4.5 on the nfet copies (W = 20,
-L = 7) left the xp2 sink 0.14 V short of saturation at ff_hot with iout at 0.9 V. The copies were
-then set to gm/Id 5.3 (W = 24, L = 6) with wide cascodes, and the pfet flip pairs to gm/Id 2
+L = 7) left the xp2 sink 0.14 V short of saturation at ff_hot with iout at 0.9 V (headroom states
+of ``bench/block/quad_iv.sp``). The copies were
+then set to gm/Id 5.2 at tt (W = 24, L = 6) with wide cascodes, and the pfet flip pairs to gm/Id 2
 (W = 12, L = 6), on new cascode lines vbnm and vbpm. The row now gives 0.395 uA.
 
 Corner frequency raised by the slower mirrors

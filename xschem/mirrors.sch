@@ -22,7 +22,7 @@ N 20 30 20 50 {lab=vss}
 C {lab_pin.sym} 20 50 1 0 {name=l0_s lab=vss}
 N 20 0 60 0 {lab=vss}
 C {lab_pin.sym} 60 0 0 0 {name=l0_b lab=vss}
-T {da input diode at gm/Id 5.3, Vdsat 0.29 V at 25 uA; 144 um2 keeps the mirror pole above 16 MHz at ff_hot} 70 40 0 0 0.2 0.2 {layer=8}
+T {da input diode at gm/Id 5.2, Vdsat 0.29 V at 25 uA; 144 um2 keeps the mirror pole above 15 MHz at ff_hot} 70 40 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 0 0 0 {name=MDAC W=60 L=2 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 nrd=0.00483333 nrs=0.00483333 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 440 -30 440 -50 {lab=da}
 C {lab_pin.sym} 440 -50 3 0 {name=l1_d lab=da}
@@ -142,7 +142,7 @@ N 20 630 20 610 {lab=vdd}
 C {lab_pin.sym} 20 610 3 0 {name=l12_s lab=vdd}
 N 20 660 60 660 {lab=vdd}
 C {lab_pin.sym} 60 660 0 0 {name=l12_b lab=vdd}
-T {flip diode at gm/Id 2, Vdsat 0.75 V in the room below vdd; 72 um2 for the fa pole} 70 700 0 0 0.2 0.2 {layer=8}
+T {flip diode at gm/Id 2, Vdsat 0.74 V in the room below vdd; 72 um2 for the fa pole} 70 700 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 660 0 0 {name=MPFBC W=50 L=2 nf=1 mult=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 440 690 440 710 {lab=fb}
 C {lab_pin.sym} 440 710 1 0 {name=l13_d lab=fb}

@@ -64,6 +64,18 @@ if ( abs(phndc) < 90 )
 end
 print gmdc gmndc fpole fnpole excess_xp excess_xn
 
+* operating point of one nfet copy and one pfet flip copy at zero input
+op
+let idn = @m.xmirrors.xmsa.msky130_fd_pr__nfet_g5v0d10v5[id]
+let gmid_n = @m.xmirrors.xmsa.msky130_fd_pr__nfet_g5v0d10v5[gm] / idn
+let vdsat_n = @m.xmirrors.xmsa.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let idp = abs(@m.xmirrors.xmpxb.msky130_fd_pr__pfet_g5v0d10v5[id])
+let gmid_p = @m.xmirrors.xmpxb.msky130_fd_pr__pfet_g5v0d10v5[gm] / idp
+let vdsat_p = abs(@m.xmirrors.xmpxb.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let idn_ua = 1e6 * idn
+let idp_ua = 1e6 * idp
+print idn_ua gmid_n vdsat_n idp_ua gmid_p vdsat_p
+
 * output resistance at xp and xn
 alter vz ac = 0
 alter vxp ac = 1
