@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist schematics signoff test blocks clean
+.PHONY: all netlist schematics layout signoff test blocks clean
 
 all: signoff
 
@@ -23,6 +23,17 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/netlist -N $*.spice $<
 	@test -s $@ || { echo "netlist: $@ was not written"; exit 1; }
+
+# draw the core cells in batch Magic
+LAYOUTS := quad mirrors
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@ || { echo "layout: $@ was not written"; exit 1; }
 
 signoff: netlist
 	signoff run signoff/bohlin.toml

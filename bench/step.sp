@@ -19,9 +19,11 @@ run
 meas tran before avg i(vmeas) from=28u to=30u
 meas tran highest max i(vmeas) from=31.5u to=35u
 meas tran lowest min i(vmeas) from=31.5u to=35u
+meas tran peak max i(vmeas) from=30u to=35u
 let err_pct = 100*max(abs(highest-before-20u), abs(lowest-before-20u))/20u
+let overshoot_pct = 100*(peak-before-20u)/20u
 let iout_before_ua = before*1e6
-print err_pct iout_before_ua
+print err_pct overshoot_pct iout_before_ua
 .endc
 
 .end

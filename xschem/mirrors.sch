@@ -13,7 +13,7 @@ C {iopin.sym} 480 -180 0 0 {name=p5 lab=vbnm}
 C {iopin.sym} 600 -180 0 0 {name=p6 lab=vbpm}
 C {iopin.sym} 720 -180 0 0 {name=p7 lab=vdd}
 C {iopin.sym} 840 -180 0 0 {name=p8 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MDA W=24 L=6 nf=1 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.0120833 nrs=0.0120833 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MDA W=34 L=8.5 nf=1 mult=1 ad=9.86 as=9.86 pd=68.58 ps=68.58 nrd=0.00852941 nrs=0.00852941 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 20 -30 20 -50 {lab=nda}
 C {lab_pin.sym} 20 -50 3 0 {name=l0_d lab=nda}
 N -20 0 -50 0 {lab=da}
@@ -22,7 +22,7 @@ N 20 30 20 50 {lab=vss}
 C {lab_pin.sym} 20 50 1 0 {name=l0_s lab=vss}
 N 20 0 60 0 {lab=vss}
 C {lab_pin.sym} 60 0 0 0 {name=l0_b lab=vss}
-T {da input diode at gm/Id 5.2, Vdsat 0.29 V at 25 uA; 144 um2 keeps the mirror pole above 15 MHz at ff_hot} 70 40 0 0 0.2 0.2 {layer=8}
+T {da input diode at gm/Id 5.3, Vdsat 0.29 V at 25 uA; 289 um2 for offset, its 12 to 17 MHz pole taken up in C1/C2} 70 40 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 0 0 0 {name=MDAC W=60 L=2 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 nrd=0.00483333 nrs=0.00483333 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 440 -30 440 -50 {lab=da}
 C {lab_pin.sym} 440 -50 3 0 {name=l1_d lab=da}
@@ -33,7 +33,7 @@ C {lab_pin.sym} 440 50 1 0 {name=l1_s lab=nda}
 N 440 0 480 0 {lab=vss}
 C {lab_pin.sym} 480 0 0 0 {name=l1_b lab=vss}
 T {wide for low Vdsat, so the sinks reach 0.85 V (xn) and 0.9 V (xp) at full current} 490 40 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 0 0 0 {name=MDB W=24 L=6 nf=1 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.0120833 nrs=0.0120833 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 0 0 0 {name=MDB W=34 L=8.5 nf=1 mult=1 ad=9.86 as=9.86 pd=68.58 ps=68.58 nrd=0.00852941 nrs=0.00852941 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 860 -30 860 -50 {lab=ndb}
 C {lab_pin.sym} 860 -50 3 0 {name=l2_d lab=ndb}
 N 820 0 790 0 {lab=db}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 1280 50 1 0 {name=l3_s lab=ndb}
 N 1280 0 1320 0 {lab=vss}
 C {lab_pin.sym} 1320 0 0 0 {name=l3_b lab=vss}
 T {cascode of MDB, matches MDAC} 1330 40 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 220 0 0 {name=MSA W=24 L=6 nf=1 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.0120833 nrs=0.0120833 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 220 0 0 {name=MSA W=34 L=8.5 nf=1 mult=1 ad=9.86 as=9.86 pd=68.58 ps=68.58 nrd=0.00852941 nrs=0.00852941 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 20 190 20 170 {lab=nsa}
 C {lab_pin.sym} 20 170 3 0 {name=l4_d lab=nsa}
 N -20 220 -50 220 {lab=da}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 440 270 1 0 {name=l5_s lab=nsa}
 N 440 220 480 220 {lab=vss}
 C {lab_pin.sym} 480 220 0 0 {name=l5_b lab=vss}
 T {cascode, matches MDAC} 490 260 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 220 0 0 {name=MFB W=24 L=6 nf=1 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.0120833 nrs=0.0120833 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 220 0 0 {name=MFB W=34 L=8.5 nf=1 mult=1 ad=9.86 as=9.86 pd=68.58 ps=68.58 nrd=0.00852941 nrs=0.00852941 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 860 190 860 170 {lab=nfb}
 C {lab_pin.sym} 860 170 3 0 {name=l6_d lab=nfb}
 N 820 220 790 220 {lab=db}
@@ -93,7 +93,7 @@ C {lab_pin.sym} 1280 270 1 0 {name=l7_s lab=nfb}
 N 1280 220 1320 220 {lab=vss}
 C {lab_pin.sym} 1320 220 0 0 {name=l7_b lab=vss}
 T {cascode, matches MDAC} 1330 260 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 440 0 0 {name=MSB W=24 L=6 nf=1 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.0120833 nrs=0.0120833 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 440 0 0 {name=MSB W=34 L=8.5 nf=1 mult=1 ad=9.86 as=9.86 pd=68.58 ps=68.58 nrd=0.00852941 nrs=0.00852941 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 20 410 20 390 {lab=nsb}
 C {lab_pin.sym} 20 390 3 0 {name=l8_d lab=nsb}
 N -20 440 -50 440 {lab=db}
@@ -113,7 +113,7 @@ C {lab_pin.sym} 440 490 1 0 {name=l9_s lab=nsb}
 N 440 440 480 440 {lab=vss}
 C {lab_pin.sym} 480 440 0 0 {name=l9_b lab=vss}
 T {cascode, matches MDAC} 490 480 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 440 0 0 {name=MFA W=24 L=6 nf=1 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.0120833 nrs=0.0120833 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 440 0 0 {name=MFA W=34 L=8.5 nf=1 mult=1 ad=9.86 as=9.86 pd=68.58 ps=68.58 nrd=0.00852941 nrs=0.00852941 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 860 410 860 390 {lab=nfa}
 C {lab_pin.sym} 860 390 3 0 {name=l10_d lab=nfa}
 N 820 440 790 440 {lab=da}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 1280 490 1 0 {name=l11_s lab=nfa}
 N 1280 440 1320 440 {lab=vss}
 C {lab_pin.sym} 1320 440 0 0 {name=l11_b lab=vss}
 T {cascode, matches MDAC} 1330 480 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 660 0 0 {name=MPFB W=12 L=6 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 660 0 0 {name=MPFB W=15 L=7.5 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0.0193333 nrs=0.0193333 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 20 690 20 710 {lab=pfb}
 C {lab_pin.sym} 20 710 1 0 {name=l12_d lab=pfb}
 N -20 660 -50 660 {lab=fb}
@@ -142,7 +142,7 @@ N 20 630 20 610 {lab=vdd}
 C {lab_pin.sym} 20 610 3 0 {name=l12_s lab=vdd}
 N 20 660 60 660 {lab=vdd}
 C {lab_pin.sym} 60 660 0 0 {name=l12_b lab=vdd}
-T {flip diode at gm/Id 2, Vdsat 0.74 V in the room below vdd; 72 um2 for the fa pole} 70 700 0 0 0.2 0.2 {layer=8}
+T {flip diode at gm/Id 2, Vdsat 0.74 V in the room below vdd; 112 um2, less than the nfets since its pole is in the flipped path only} 70 700 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 660 0 0 {name=MPFBC W=50 L=2 nf=1 mult=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 440 690 440 710 {lab=fb}
 C {lab_pin.sym} 440 710 1 0 {name=l13_d lab=fb}
@@ -153,7 +153,7 @@ C {lab_pin.sym} 440 610 3 0 {name=l13_s lab=pfb}
 N 440 660 480 660 {lab=pfb}
 C {lab_pin.sym} 480 660 0 0 {name=l13_b lab=pfb}
 T {low Vdsat, own well at its source so vbpm leaves the bottom room} 490 700 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 660 0 0 {name=MPXB W=12 L=6 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 660 0 0 {name=MPXB W=15 L=7.5 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0.0193333 nrs=0.0193333 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 860 690 860 710 {lab=pxb}
 C {lab_pin.sym} 860 710 1 0 {name=l14_d lab=pxb}
 N 820 660 790 660 {lab=fb}
@@ -173,7 +173,7 @@ C {lab_pin.sym} 1280 610 3 0 {name=l15_s lab=pxb}
 N 1280 660 1320 660 {lab=pxb}
 C {lab_pin.sym} 1320 660 0 0 {name=l15_b lab=pxb}
 T {cascode, matches MPFBC} 1330 700 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 880 0 0 {name=MPFA W=12 L=6 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 880 0 0 {name=MPFA W=15 L=7.5 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0.0193333 nrs=0.0193333 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 20 910 20 930 {lab=pfa}
 C {lab_pin.sym} 20 930 1 0 {name=l16_d lab=pfa}
 N -20 880 -50 880 {lab=fa}
@@ -193,7 +193,7 @@ C {lab_pin.sym} 440 830 3 0 {name=l17_s lab=pfa}
 N 440 880 480 880 {lab=pfa}
 C {lab_pin.sym} 480 880 0 0 {name=l17_b lab=pfa}
 T {cascode, matches MPFBC} 490 920 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 880 0 0 {name=MPXA W=12 L=6 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 880 0 0 {name=MPXA W=15 L=7.5 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0.0193333 nrs=0.0193333 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 860 910 860 930 {lab=pxa}
 C {lab_pin.sym} 860 930 1 0 {name=l18_d lab=pxa}
 N 820 880 790 880 {lab=fa}
@@ -213,39 +213,3 @@ C {lab_pin.sym} 1280 830 3 0 {name=l19_s lab=pxa}
 N 1280 880 1320 880 {lab=pxa}
 C {lab_pin.sym} 1320 880 0 0 {name=l19_b lab=pxa}
 T {cascode, matches MPFBC} 1330 920 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 0 1100 0 0 {name=Cwire_da value=10f m=1}
-N 0 1070 0 1050 {lab=da}
-C {lab_pin.sym} 0 1050 3 0 {name=l20_net lab=da}
-N 0 1130 0 1150 {lab=vss}
-C {lab_pin.sym} 0 1150 1 0 {name=l20_ground lab=vss}
-T {input node, short} 70 1140 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 420 1100 0 0 {name=Cwire_db value=10f m=1}
-N 420 1070 420 1050 {lab=db}
-C {lab_pin.sym} 420 1050 3 0 {name=l21_net lab=db}
-N 420 1130 420 1150 {lab=vss}
-C {lab_pin.sym} 420 1150 1 0 {name=l21_ground lab=vss}
-T {input node, short} 490 1140 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 840 1100 0 0 {name=Cwire_fa value=8f m=1}
-N 840 1070 840 1050 {lab=fa}
-C {lab_pin.sym} 840 1050 3 0 {name=l22_net lab=fa}
-N 840 1130 840 1150 {lab=vss}
-C {lab_pin.sym} 840 1150 1 0 {name=l22_ground lab=vss}
-T {flip diode node} 910 1140 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 1260 1100 0 0 {name=Cwire_fb value=8f m=1}
-N 1260 1070 1260 1050 {lab=fb}
-C {lab_pin.sym} 1260 1050 3 0 {name=l23_net lab=fb}
-N 1260 1130 1260 1150 {lab=vss}
-C {lab_pin.sym} 1260 1150 1 0 {name=l23_ground lab=vss}
-T {flip diode node} 1330 1140 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 0 1320 0 0 {name=Cwire_xp value=25f m=1}
-N 0 1290 0 1270 {lab=xp}
-C {lab_pin.sym} 0 1270 3 0 {name=l24_net lab=xp}
-N 0 1350 0 1370 {lab=vss}
-C {lab_pin.sym} 0 1370 1 0 {name=l24_ground lab=vss}
-T {output line to the next block} 70 1360 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 420 1320 0 0 {name=Cwire_xn value=25f m=1}
-N 420 1290 420 1270 {lab=xn}
-C {lab_pin.sym} 420 1270 3 0 {name=l25_net lab=xn}
-N 420 1350 420 1370 {lab=vss}
-C {lab_pin.sym} 420 1370 1 0 {name=l25_ground lab=vss}
-T {output line to the z node} 490 1360 0 0 0.2 0.2 {layer=8}

@@ -72,39 +72,3 @@ C {lab_pin.sym} 440 170 3 0 {name=l5_s lab=sb}
 N 440 220 480 220 {lab=sb}
 C {lab_pin.sym} 480 220 0 0 {name=l5_b lab=sb}
 T {inner device of node B, matches MIA} 490 260 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 840 220 0 0 {name=Cwire_sa value=5f m=1}
-N 840 190 840 170 {lab=sa}
-C {lab_pin.sym} 840 170 3 0 {name=l6_net lab=sa}
-N 840 250 840 270 {lab=vss}
-C {lab_pin.sym} 840 270 1 0 {name=l6_ground lab=vss}
-T {source node A inside its well} 910 260 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 1260 220 0 0 {name=Cwire_sb value=5f m=1}
-N 1260 190 1260 170 {lab=sb}
-C {lab_pin.sym} 1260 170 3 0 {name=l7_net lab=sb}
-N 1260 250 1260 270 {lab=vss}
-C {lab_pin.sym} 1260 270 1 0 {name=l7_ground lab=vss}
-T {source node B inside its well} 1330 260 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 0 440 0 0 {name=Cwire_da value=15f m=1}
-N 0 410 0 390 {lab=da}
-C {lab_pin.sym} 0 390 3 0 {name=l8_net lab=da}
-N 0 470 0 490 {lab=vss}
-C {lab_pin.sym} 0 490 1 0 {name=l8_ground lab=vss}
-T {drain line to the mirrors} 70 480 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 420 440 0 0 {name=Cwire_db value=15f m=1}
-N 420 410 420 390 {lab=db}
-C {lab_pin.sym} 420 390 3 0 {name=l9_net lab=db}
-N 420 470 420 490 {lab=vss}
-C {lab_pin.sym} 420 490 1 0 {name=l9_ground lab=vss}
-T {drain line to the mirrors} 490 480 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 840 440 0 0 {name=Cwire_inp value=20f m=1}
-N 840 410 840 390 {lab=inp}
-C {lab_pin.sym} 840 390 3 0 {name=l10_net lab=inp}
-N 840 470 840 490 {lab=vss}
-C {lab_pin.sym} 840 490 1 0 {name=l10_ground lab=vss}
-T {z node line, two gates} 910 480 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 1260 440 0 0 {name=Cwire_inm value=20f m=1}
-N 1260 410 1260 390 {lab=inm}
-C {lab_pin.sym} 1260 390 3 0 {name=l11_net lab=inm}
-N 1260 470 1260 490 {lab=vss}
-C {lab_pin.sym} 1260 490 1 0 {name=l11_ground lab=vss}
-T {vrq line from the follower} 1330 480 0 0 0.2 0.2 {layer=8}
