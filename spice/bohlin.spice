@@ -11,26 +11,18 @@ xbias ibias vbnc vbp vbpc vbnm vbpm vcg vdd vss bias
 xcdta1 inp inn z1 xp1 z1 vrq ibias vbnc vbp vbpc vbnm vbpm vcg vdd vss cdta_sense
 xcdta2 xp1 open2 z2 iout z1 vrq ibias vbnc vbp vbpc vbnm vbpm vcg vdd vss cdta_loop
 
-* integrating capacitors, four 25 um units on z1 and thirteen on z2
-* C1/C2 = 4/13 sits below 1/2 so that the mirrors' excess phase lifts Q back to about 0.7
+* integrating capacitors, two 35 um units on z1 and seven on z2
+* C1/C2 = 2/7 sits below 1/2 so that the mirrors' excess phase lifts Q back to about 0.7
 * rather than above it. The unit size centres f3db over the crossings.
-xc1a z1 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mf=1
-xc1b z1 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mf=1
-xc1c z1 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mf=1
-xc1d z1 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mf=1
-xc2a z2 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mf=1
-xc2b z2 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mf=1
-xc2c z2 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mf=1
-xc2d z2 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mf=1
-xc2e z2 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mf=1
-xc2f z2 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mf=1
-xc2g z2 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mf=1
-xc2h z2 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mf=1
-xc2i z2 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mf=1
-xc2j z2 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mf=1
-xc2k z2 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mf=1
-xc2l z2 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mf=1
-xc2m z2 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mf=1
+xc1a z1 vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 mf=1
+xc1b z1 vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 mf=1
+xc2a z2 vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 mf=1
+xc2b z2 vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 mf=1
+xc2c z2 vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 mf=1
+xc2d z2 vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 mf=1
+xc2e z2 vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 mf=1
+xc2f z2 vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 mf=1
+xc2g z2 vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 mf=1
 
 * followers: A returns the output load, B holds the quads' reference gates
 xfollowera vrefin vret vret ibias vbnc vbp vbpc vdd vss follower

@@ -133,7 +133,7 @@ C {lab_pin.sym} 1280 490 1 0 {name=l11_s lab=nfa}
 N 1280 440 1320 440 {lab=vss}
 C {lab_pin.sym} 1320 440 0 0 {name=l11_b lab=vss}
 T {cascode, matches MDAC} 1330 480 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 660 0 0 {name=MPFB W=15 L=7.5 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0.0193333 nrs=0.0193333 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 660 0 0 {name=MPFB W=17 L=8.5 nf=1 mult=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 nrd=0.0170588 nrs=0.0170588 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 20 690 20 710 {lab=pfb}
 C {lab_pin.sym} 20 710 1 0 {name=l12_d lab=pfb}
 N -20 660 -50 660 {lab=fb}
@@ -142,7 +142,7 @@ N 20 630 20 610 {lab=vdd}
 C {lab_pin.sym} 20 610 3 0 {name=l12_s lab=vdd}
 N 20 660 60 660 {lab=vdd}
 C {lab_pin.sym} 60 660 0 0 {name=l12_b lab=vdd}
-T {flip diode at gm/Id 2, Vdsat 0.74 V in the room below vdd; 112 um2, less than the nfets since its pole is in the flipped path only} 70 700 0 0 0.2 0.2 {layer=8}
+T {flip diode at gm/Id 2, Vdsat 0.74 V in the room below vdd; 145 um2 for offset, its pole in the flipped path taken up in C1/C2 with the nfets} 70 700 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 660 0 0 {name=MPFBC W=50 L=2 nf=1 mult=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 440 690 440 710 {lab=fb}
 C {lab_pin.sym} 440 710 1 0 {name=l13_d lab=fb}
@@ -153,7 +153,7 @@ C {lab_pin.sym} 440 610 3 0 {name=l13_s lab=pfb}
 N 440 660 480 660 {lab=pfb}
 C {lab_pin.sym} 480 660 0 0 {name=l13_b lab=pfb}
 T {low Vdsat, own well at its source so vbpm leaves the bottom room} 490 700 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 660 0 0 {name=MPXB W=15 L=7.5 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0.0193333 nrs=0.0193333 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 660 0 0 {name=MPXB W=17 L=8.5 nf=1 mult=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 nrd=0.0170588 nrs=0.0170588 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 860 690 860 710 {lab=pxb}
 C {lab_pin.sym} 860 710 1 0 {name=l14_d lab=pxb}
 N 820 660 790 660 {lab=fb}
@@ -173,7 +173,7 @@ C {lab_pin.sym} 1280 610 3 0 {name=l15_s lab=pxb}
 N 1280 660 1320 660 {lab=pxb}
 C {lab_pin.sym} 1320 660 0 0 {name=l15_b lab=pxb}
 T {cascode, matches MPFBC} 1330 700 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 880 0 0 {name=MPFA W=15 L=7.5 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0.0193333 nrs=0.0193333 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 880 0 0 {name=MPFA W=17 L=8.5 nf=1 mult=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 nrd=0.0170588 nrs=0.0170588 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 20 910 20 930 {lab=pfa}
 C {lab_pin.sym} 20 930 1 0 {name=l16_d lab=pfa}
 N -20 880 -50 880 {lab=fa}
@@ -193,7 +193,7 @@ C {lab_pin.sym} 440 830 3 0 {name=l17_s lab=pfa}
 N 440 880 480 880 {lab=pfa}
 C {lab_pin.sym} 480 880 0 0 {name=l17_b lab=pfa}
 T {cascode, matches MPFBC} 490 920 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 880 0 0 {name=MPXA W=15 L=7.5 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0.0193333 nrs=0.0193333 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 880 0 0 {name=MPXA W=17 L=8.5 nf=1 mult=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 nrd=0.0170588 nrs=0.0170588 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 860 910 860 930 {lab=pxa}
 C {lab_pin.sym} 860 930 1 0 {name=l18_d lab=pxa}
 N 820 880 790 880 {lab=fa}
