@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist schematics layout signoff test blocks clean
+.PHONY: all netlist schematics layout pictures signoff test blocks clean
 
 all: signoff
 
@@ -35,10 +35,16 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@ || { echo "layout: $@ was not written"; exit 1; }
 
-signoff: netlist
+# picture each drawn cell for the docs
+pictures: layout
+	@for cell in $(LAYOUTS); do \
+	  klayout -zz -r layout/picture.py -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png || exit 1; \
+	done
+
+signoff: netlist layout
 	signoff run signoff/bohlin.toml
 
-test: netlist
+test: netlist layout
 	python3 -m pytest -q tests
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -47,9 +53,65 @@ test: netlist
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || exit 1; \
 	done
 
-# block testbenches at the locked corners, outside CI
+# block testbenches through signoff sim at the locked corners, outside CI
 blocks: netlist
-	python3 bench/block/run.py
+	@mkdir -p build/blocks
+	@started=$$(date +%s); runs=0; failed=0; \
+	for deck in bench/block/*.sp; do \
+	  bench=$$(basename $$deck .sp); \
+	  case $$bench in *_mc) corners=tt; samples="--samples 20";; *) corners="tt ss_cold ff_hot"; samples="";; esac; \
+	  for corner in $$corners; do \
+	    out=build/blocks/$$bench.$$corner; runs=$$((runs + 1)); \
+	    echo "blocks: signoff sim bench/block/blocks.toml $$bench --corner $$corner --schematic $$samples"; \
+	    signoff sim -j 1 --schematic --out $$out $$samples bench/block/blocks.toml $$bench --corner $$corner >$$out.log 2>&1 \
+	      || { failed=$$((failed + 1)); echo "blocks: $$bench at $$corner failed"; }; \
+	    cat $$out.log; \
+	    if [ -f $$out/spec/$$bench/$$corner/run.log ]; then \
+	      echo "figures of $$out/spec/$$bench/$$corner/run.log:" >>$$out.log; \
+	      sed -nE 's/^([A-Za-z_][A-Za-z0-9_]*) *= *([-+0-9.eE]+).*/\1 = \2/p' $$out/spec/$$bench/$$corner/run.log \
+	        | awk '!seen[$$1]++' >>$$out.log; \
+	    fi; \
+	  done; \
+	done; \
+	echo "blocks: $$runs runs, $$failed failed, $$(( $$(date +%s) - started )) s, logs in build/blocks"; \
+	test $$failed -eq 0
+
+# offset over 200 seeds at tt, outside CI
+OFFSET200 := signoff sim signoff/bohlin.toml offset --corner tt --samples 200
+
+.PHONY: offset200
+offset200: netlist layout
+	@mkdir -p build
+	$(OFFSET200) | tee build/offset200.log
+	python3 bench/offset_spread.py build/signoff/bohlin.sim.offset/spec/offset doc/offset_200.rst --corner tt \
+	  --command "$(OFFSET200)" --commit $$(git rev-parse --short HEAD)
+
+# crossings of the specification's ranges and the quad headroom there, outside CI
+.PHONY: crossings
+crossings: netlist
+	@mkdir -p build/crossings
+	signoff run bench/crossings.toml --only spec 2>&1 | tee build/crossings/signoff.log
+	python3 bench/crossings_table.py --commit $$(git rev-parse --short HEAD) \
+	  build/signoff/crossings/spec/values.csv doc/crossings.rst
+	@failed=0; \
+	corners=$$(awk '/^\[\[/ { corner = ($$0 == "[[corner]]") } corner && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' \
+	  bench/crossings.toml); \
+	test -n "$$corners" || { echo "crossings: bench/crossings.toml has no corner"; exit 1; }; \
+	for corner in $$corners; do \
+	  out=build/crossings/quad_iv.$$corner; \
+	  echo "crossings: signoff sim bench/block/blocks.toml quad_iv --corner $$corner --schematic"; \
+	  signoff sim -j 1 --schematic --out $$out bench/block/blocks.toml quad_iv --corner $$corner >$$out.log 2>&1 \
+	    || { failed=1; echo "crossings: quad_iv at $$corner failed"; }; \
+	  cat $$out.log; \
+	  if [ -f $$out/spec/quad_iv/$$corner/run.log ]; then \
+	    echo "figures of $$out/spec/quad_iv/$$corner/run.log:" >>$$out.log; \
+	    sed -nE 's/^([A-Za-z_][A-Za-z0-9_]*) *= *([-+0-9.eE]+).*/\1 = \2/p' $$out/spec/quad_iv/$$corner/run.log \
+	      | awk '!seen[$$1]++' >>$$out.log; \
+	  fi; \
+	done; \
+	tail -n 1 build/crossings/signoff.log | grep -q '^SIGNOFF \(PASS\|PARTIAL\)' \
+	  || { failed=1; echo "crossings: signoff did not pass, see doc/crossings.rst and build/crossings/signoff.log"; }; \
+	exit $$failed
 
 clean:
 	rm -rf build

@@ -3,6 +3,8 @@ Design review
 
 Findings DR1 to DR9 come from the review of the plan before any design work, and DR10 from a
 second reading of the plan and the specification, which was then checked here in simulation.
+DR11 to DR16 come from a review of the first cut as landed, and DR17 to DR21 from a review of the
+plan for the corners, the drawn core and the model.
 Each finding names the failing case, how serious it is, the fix taken, and the test or run of
 this project that covers it. Where a finding is covered only by a later part, the part is on
 ``signoff/pending``. Figures in the failing-case column are the review's estimates from the
@@ -65,8 +67,7 @@ plan, except where a bench is named.
      - breaks f3db at a crossing
      - The measured f3db is centred, and the quad's length is chosen in the pfet bin whose
        ute is nearest -1.2. The crossings are run before the corners count as closed.
-     - not built yet: the crossings run comes with the corners (``crossings`` on
-       ``signoff/pending``)
+     - ``make crossings`` (``bench/crossings.toml``), whose table is ``doc/crossings.rst``
    * - DR8
      - The offset bench could pass on a dead filter, or on identical samples, because one
        operating point per sample lowers the spread when a sample is dead.
@@ -94,3 +95,78 @@ plan, except where a bench is named.
        vret's output impedance. The xp2 headroom is budgeted for iout at vrefin +- 0.2 V.
      - row ``vret_shift`` (``dcgain`` bench at every corner); the mirrors' headroom table in
        ``doc/design_notes.rst``
+   * - DR11
+     - C1/C2 is exactly 1/2, so the mirrors' excess phase raises Q. The filter peaks 0.44 to
+       0.94 dB, overshoots a full-scale step by 8.5% at tt, and z1 leaves its window at 2 MHz
+       full scale at ff_hot.
+     - misleads the user of iout
+     - The ratio is pre-distorted in whole units of one size (now 2/7 with 35 um units) and f3db
+       is centred over the crossings. No resistor is placed in a capacitor leg.
+     - rows ``peak`` (at most 0.2 dB) and ``overshoot`` (at most 6%) at every corner, on the
+       extracted core
+   * - DR12
+     - offset_sigma meets 0.4 uA only on the locked seeds. Over 400 seeds it is 0.358 uA, and
+       0.451 uA on 40 seeds at ss_cold.
+     - main figure without margin
+     - The mirror bottoms are doubled in area at the same W/L, so their headroom is unchanged,
+       and their slower poles are taken up in the ratio.
+     - row ``offset_sigma``; row ``offset_sigma_extremes`` (200 seeds at ss_cold and ff_hot);
+       ``make offset200``, recorded in ``doc/design_notes.rst``
+   * - DR13
+     - The kit's 5 V mismatch model varies threshold only, so offset bought with overdrive is
+       optimistic.
+     - simulated offset optimistic
+     - Offset margin is bought with area at the same overdrive. The caveat stands in the design
+       notes.
+     - ``doc/design_notes.rst``, Offset
+   * - DR14
+     - The block benches ran through a script of the project's own that rewrote the kit's
+       model sections, a second corner setup.
+     - block figures may not match the rows
+     - The block benches run through ``signoff sim`` on ``bench/block/blocks.toml``, and the
+       script and its tests are gone.
+     - ``make blocks``
+   * - DR15
+     - The crossings passed on the schematic with 2% left at the top of the f3db window, before
+       the ratio change and the extraction.
+     - f3db at a crossing after extraction
+     - The crossings are run on the extracted core with the final ratio.
+     - ``make crossings``, ``doc/crossings.rst``
+   * - DR16
+     - The xschem leaves are typed from device tables into a grid tied by labels, so no
+       schematic shows its topology.
+     - hides the topology
+     - Not done yet. Each leaf is to be drawn with wires that show its topology.
+     - not built yet (``drawn_schematics`` on ``signoff/pending``)
+   * - DR17
+     - The mirrors are not single-pole, so a model whose gm pole is their -3 dB point gives f3db
+       11 to 14% low.
+     - breaks model_f3db
+     - The model's pole is to be fitted to the phase near f3db, with the kit's MIM units in the
+       model deck.
+     - comes with the Verilog-A model (``verilog_a_model`` on ``signoff/pending``)
+   * - DR18
+     - One cubic term of one sign on both outputs makes the model's THD 16 dB wrong.
+     - model records wrong by 16 dB
+     - The cubic term flips with its output and is fitted apart on xp and xn.
+     - comes with the Verilog-A model
+   * - DR19
+     - The drawn core redraws the locked seeds, so a 40-seed row becomes a fresh draw of the
+       true spread.
+     - binding offset row fails without a design change
+     - The design is held at 0.33 uA or less over 200 seeds at tt (0.293 uA on the extracted
+       core).
+     - ``make offset200``; row ``offset_sigma`` on the extracted core
+   * - DR20
+     - The planned model fault moves gm by about 1% and lowers distortion, so no row can fail.
+     - the model fault is not met
+     - A quad at L = 6 um or mirror bottoms at twice their length, against a row on the model's
+       gm window or the core's excess phase.
+     - comes with the model (``model_fault`` on ``signoff/pending``)
+   * - DR21
+     - A core row on gm cannot see a capacitance-only extraction.
+     - the core configuration checks nothing that the layout changes
+     - The core row is the excess phase from z to xp and to xn at 2 MHz, extracted, at every
+       corner, at most 24 degrees. The ratio and the overshoot row tolerate about one degree
+       more than the drawn core's 23 at ff_hot.
+     - row ``excess_phase`` of ``signoff/core.toml``

@@ -63,7 +63,7 @@ N 20 250 20 270 {lab=vss}
 C {lab_pin.sym} 20 270 1 0 {name=l4_s lab=vss}
 N 20 220 60 220 {lab=vss}
 C {lab_pin.sym} 60 220 0 0 {name=l4_b lab=vss}
-T {mirror cascode diode below R2; sized with R2 for 0.11 V or more over Vdsat on the gm/Id 5.3 bottoms at full swing, every corner} 70 260 0 0 0.2 0.2 {layer=8}
+T {mirror cascode diode below R2; sized with R2 for 0.1 V or more over Vdsat on the gm/Id 5.3 bottoms at full swing, every corner} 70 260 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 220 0 0 {name=MN5 W=10 L=2 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 440 190 440 170 {lab=vbpm}
 C {lab_pin.sym} 440 170 3 0 {name=l5_d lab=vbpm}
@@ -142,14 +142,14 @@ C {lab_pin.sym} 0 710 1 0 {name=l12_m lab=vss}
 N -20 660 -50 660 {lab=vss}
 C {lab_pin.sym} -50 660 2 0 {name=l12_b lab=vss}
 T {about 50 kOhm, so vcg sits near 0.5 V and the sense inputs near 1.9 V} 70 700 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/res_high_po.sym} 420 660 0 0 {name=R2 W=0.69 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 420 660 0 0 {name=R2 W=0.69 L=66 model=res_high_po spiceprefix=X mult=1}
 N 420 630 420 610 {lab=vbnm}
 C {lab_pin.sym} 420 610 3 0 {name=l13_p lab=vbnm}
 N 420 690 420 710 {lab=vbnmd}
 C {lab_pin.sym} 420 710 1 0 {name=l13_m lab=vbnmd}
 N 400 660 370 660 {lab=vss}
 C {lab_pin.sym} 370 660 2 0 {name=l13_b lab=vss}
-T {about 30 kOhm; this fixed step keeps vbnm from rising with temperature as fast as a long diode alone would} 490 700 0 0 0.2 0.2 {layer=8}
+T {about 33 kOhm; this fixed step keeps vbnm from rising with temperature as fast as a long diode alone would, and leaves the larger mirror bottoms 0.1 V at ff_hot} 490 700 0 0 0.2 0.2 {layer=8}
 C {capa.sym} 840 660 0 0 {name=Cwire_vbn value=20f m=1}
 N 840 630 840 610 {lab=vbn}
 C {lab_pin.sym} 840 610 3 0 {name=l14_net lab=vbn}

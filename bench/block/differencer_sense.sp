@@ -1,16 +1,10 @@
 * Sense differencer block testbench
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vsupply=3.3
 .param vzhold=1.1
 .param icm=20u
 
-.include ../../build/netlist/bias.spice
-.include ../../build/netlist/differencer_sense.spice
-
 * Power the cell and bias it from 10 uA
-vdd vdd 0 {vsupply}
+vdd vdd 0 {vdd}
 vcell vdd vddcell 0
 ibias vdd vbn 10u
 rbias vdd vbn 10meg
@@ -44,18 +38,21 @@ xdut2 sp2 sn2 z2 vbn vbnc vbp vbpc vcg vdd 0 differencer_sense
 .control
 set num_threads=1
 set noaskquit
-let failed = 0
 
 * Take the operating point at zero input
 op
-let iz0 = i(vz)
-let isupply = i(vcell)
+let iz0 = 1e6 * i(vz)
+let isupply = 1e6 * i(vcell)
+let vp = v(p)
+let vn = v(n)
+let vcg = v(vcg)
+let vmirror = v(xdut.mirror)
 echo iz0_ua = $&iz0
 echo supply_ua = $&isupply
-echo vp = $&v(p)
-echo vn = $&v(n)
-echo vcg = $&v(vcg)
-echo vmirror = $&v(xdut.mirror)
+echo vp = $&vp
+echo vn = $&vn
+echo vcg = $&vcg
+echo vmirror = $&vmirror
 set iz0_value = "$&iz0"
 
 * Step p by +-10 uA for its gain and input resistance
@@ -85,7 +82,7 @@ echo rout = $&rout
 alter isp dc = 40u
 alter isn dc = 40u
 op
-let cm_change_ua = 1e6 * (i(vz) - $iz0_value)
+let cm_change_ua = 1e6 * i(vz) - $iz0_value
 echo cm_change_ua = $&cm_change_ua
 alter isp dc = 20u
 alter isn dc = 20u
@@ -98,44 +95,39 @@ let hp_db = db(hp)
 let hn_db = db(hn)
 let ratio_db = db(hn / hp)
 let ratio_phase = 180 / pi * cph(hn / hp)
-let f3db_p = -1
-let f3db_n = -1
-let f_mirror = -1
-let ratio_2meg_db = 99
-let ratio_2meg_deg = 99
 meas ac f3db_p when hp_db = -3.0103 fall = 1
 meas ac f3db_n when hn_db = -3.0103 fall = 1
 meas ac f_mirror when ratio_phase = -45 fall = 1
-if ( f3db_p < 0 | f3db_n < 0 | f_mirror < 0 )
-  echo error: a response measure failed
-  let failed = failed + 1
-end
 meas ac ratio_2meg_db find ratio_db at = 2e6
 meas ac ratio_2meg_deg find ratio_phase at = 2e6
-if ( ratio_2meg_db > 90 | ratio_2meg_deg > 90 )
-  echo error: a 2 MHz measure failed
-  let failed = failed + 1
-end
+print f3db_p f3db_n f_mirror ratio_2meg_db ratio_2meg_deg
 
 * Print headroom at full swing and both ends of the z window
-foreach vzcase 0.85 1.25
+foreach zlevel 850 1250
   foreach swing 1 -1
-    alter vz dc = $vzcase
-    alter isp dc = {20u + $swing * 10u}
-    alter isn dc = {20u - $swing * 10u}
+    alter vz dc = {$zlevel}m
+    let source_p = 20u + $swing * 10u
+    let source_n = 20u - $swing * 10u
+    alter isp dc = $&source_p
+    alter isn dc = $&source_n
+    set side = plus
+    if ( $swing < 0 )
+      set side = minus
+    end
     op
     foreach dev mp1 mp2 mp3 mp4 mp5 mp6
       let margin = @m.xdut.x{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xdut.x{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
       let current = 1e6 * @m.xdut.x{$dev}.msky130_fd_pr__pfet_g5v0d10v5[id]
-      echo headroom $dev z $vzcase swing $swing margin = $&margin id_ua = $&current
+      echo "margin_{$dev}_z{$zlevel}_{$side} = $&margin"
+      echo "id_{$dev}_z{$zlevel}_{$side}_ua = $&current"
     end
     foreach dev mn1 mn2 mn3 mn4
       let margin = @m.xdut.x{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.x{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
       let current = 1e6 * @m.xdut.x{$dev}.msky130_fd_pr__nfet_g5v0d10v5[id]
-      echo headroom $dev z $vzcase swing $swing margin = $&margin id_ua = $&current
+      echo "margin_{$dev}_z{$zlevel}_{$side} = $&margin"
+      echo "id_{$dev}_z{$zlevel}_{$side}_ua = $&current"
     end
   end
 end
-echo failed = $&failed
 .endc
 .end

@@ -1,15 +1,7 @@
 * Sense differencer offset, one mismatch sample
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
-.temp 27
-.param vsupply=3.3
-.option seed=1
-
-.include ../../build/netlist/bias.spice
-.include ../../build/netlist/differencer_sense.spice
-
 * Power the cell and bias it from 10 uA
-vdd vdd 0 {vsupply}
+vdd vdd 0 {vdd}
 ibias vdd vbn 10u
 rbias vdd vbn 10meg
 xbias vbn vbnc vbp vbpc vbnm vbpm vcg vdd 0 bias
@@ -25,7 +17,6 @@ csn sense n 1p
 
 * Hold z at the centre of its window
 vz z 0 1.1
-
 xdut p n z vbn vbnc vbp vbpc vcg vdd 0 differencer_sense
 
 .control

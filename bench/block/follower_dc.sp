@@ -1,9 +1,4 @@
 Follower headroom, transconductance and input range
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=3.3
-.include ../../build/netlist/bias.spice
-.include ../../build/netlist/follower.spice
 .include ../parts.spice
 
 * feed supply and bias
@@ -37,34 +32,27 @@ xb vinb vrq vrq vbn vbnc vbp vbpc vdd 0 follower
 .control
 set num_threads=1
 
-* A failed meas keeps its old value, so each one starts from a sentinel.
-let missing = -1e30
-let gm_centre = missing
-let iout_max = missing
-let iout_min = missing
-let range_low = missing
-let range_high = missing
-
 * print Vds - Vdsat of every device of A at the window edges and both load signs
-foreach level 0.9 1.1 1.3
-  foreach load 20u -20u
-    alterparam vr=$level
-    alterparam iload=$load
+foreach level 900 1100 1300
+  foreach load 20 -20
+    alterparam vr = {$level}m
+    alterparam iload = {$load}u
+    set side = plus
+    if ( $load < 0 )
+      set side = minus
+    end
     reset
     op
-    echo "headroom vref=$level load=$load vret=$&v(vret)"
-    let mp0 = abs(@m.xa.xmp0.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xa.xmp0.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-    let mp1 = abs(@m.xa.xmp1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xa.xmp1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-    let mp2 = abs(@m.xa.xmp2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xa.xmp2.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-    let mn1 = abs(@m.xa.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xa.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-    let mn2 = abs(@m.xa.xmn2.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xa.xmn2.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-    let mn3 = abs(@m.xa.xmn3.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xa.xmn3.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-    let mn4 = abs(@m.xa.xmn4.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xa.xmn4.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-    let mp3 = abs(@m.xa.xmp3.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xa.xmp3.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-    let mp4 = abs(@m.xa.xmp4.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xa.xmp4.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-    let mp5 = abs(@m.xa.xmp5.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xa.xmp5.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-    let mp6 = abs(@m.xa.xmp6.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xa.xmp6.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-    echo "  margin_v " mp0=$&mp0 mp1=$&mp1 mp2=$&mp2 mn1=$&mn1 mn2=$&mn2 mn3=$&mn3 mn4=$&mn4 mp3=$&mp3 mp4=$&mp4 mp5=$&mp5 mp6=$&mp6
+    let vret_level = v(vret)
+    echo "vret_{$level}_{$side} = $&vret_level"
+    foreach dev mp0 mp1 mp2 mp3 mp4 mp5 mp6
+      let margin = abs(@m.xa.x{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xa.x{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+      echo "margin_{$dev}_{$level}_{$side} = $&margin"
+    end
+    foreach dev mn1 mn2 mn3 mn4
+      let margin = abs(@m.xa.x{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xa.x{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+      echo "margin_{$dev}_{$level}_{$side} = $&margin"
+    end
   end
 end
 
@@ -93,15 +81,6 @@ let sink_ua = -iout_min * 1e6
 echo "gm_us = $&gm_us"
 echo "source_limit_ua = $&source_ua"
 echo "sink_limit_ua = $&sink_ua"
-let failed = 0
-foreach name gm_centre iout_max iout_min
-  let probe = $name
-  if probe < -1e29
-    echo "measure $name found nothing"
-    let failed = failed + 1
-  end
-end
-echo "failed_measures = $&failed"
 
 * find where B follows its reference within 10 mV
 dc vsweep 0 3 5m
@@ -110,15 +89,5 @@ meas dc range_low when error=10m fall=1
 meas dc range_high when error=10m rise=last
 echo "input_low_v = $&range_low"
 echo "input_high_v = $&range_high"
-
-let failed = 0
-foreach name range_low range_high
-  let probe = $name
-  if probe < -1e29
-    echo "measure $name found nothing"
-    let failed = failed + 1
-  end
-end
-echo "failed_measures = $&failed"
 .endc
 .end

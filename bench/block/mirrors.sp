@@ -1,23 +1,16 @@
 * Quad and mirrors AC testbench
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vsupply=3.3
 .param vref=1.1
 .param vxphold=1.7
 .param vxnhold=1.1
 
-.include ../../build/netlist/bias.spice
-.include ../../build/netlist/quad.spice
-.include ../../build/netlist/mirrors.spice
-
-* supplies and bias
-vdd vdd 0 {vsupply}
+* Power the cells and bias them from 10 uA
+vdd vdd 0 {vdd}
 ibias vdd vbn 10u
 rbias vdd vbn 10meg
 xbias vbn vbnc vbp vbpc vbnm vbpm vcg vdd 0 bias
 
-* reference gate and z node through its source resistance
+* Drive the reference gate, and z through its source resistance
 vrq inm 0 {vref}
 vz zsource 0 {vref} ac 1
 rz zsource inp 10k
@@ -25,15 +18,14 @@ rz zsource inp 10k
 xquad inp inm da db vbp vdd 0 quad
 xmirrors da db xp xn vbnm vbpm vdd 0 mirrors
 
-* outputs held at their filter levels, current read out of each pin
+* Hold the outputs at their filter levels and read each pin's current
 vxp xp 0 {vxphold} ac 0
 vxn xn 0 {vxnhold} ac 0
 
 .control
 set num_threads=1
-let failed = 0
 
-* transfer from v to xp and xn
+* Measure the transfer from v to xp and xn
 ac dec 40 1k 1g
 let v = v(inp) - v(inm)
 let gmp = i(vxp) / v
@@ -56,15 +48,13 @@ let excess_xp = ph2m - phdc
 let excess_xn = phn2m - phndc
 if ( phdc > 90 )
   echo "error: xp is not in phase with v"
-  let failed = failed + 1
 end
 if ( abs(phndc) < 90 )
   echo "error: xn is not in antiphase with v"
-  let failed = failed + 1
 end
 print gmdc gmndc fpole fnpole excess_xp excess_xn
 
-* operating point of one nfet copy and one pfet flip copy at zero input
+* Read one nfet copy and one pfet flip copy at zero input
 op
 let idn = @m.xmirrors.xmsa.msky130_fd_pr__nfet_g5v0d10v5[id]
 let gmid_n = @m.xmirrors.xmsa.msky130_fd_pr__nfet_g5v0d10v5[gm] / idn
@@ -76,30 +66,25 @@ let idn_ua = 1e6 * idn
 let idp_ua = 1e6 * idp
 print idn_ua gmid_n vdsat_n idp_ua gmid_p vdsat_p
 
-* output resistance at xp and xn
+* Drive each output in turn for its resistance
 alter vz ac = 0
 alter vxp ac = 1
 ac dec 10 100 10meg
 let routxp = 1 / mag(i(vxp))
 meas ac rxp find routxp at=1k
+print rxp
+if ( rxp < 20meg )
+  echo "warning: xp output resistance below 20 MOhm"
+end
+
 alter vxp ac = 0
 alter vxn ac = 1
 ac dec 10 100 10meg
 let routxn = 1 / mag(i(vxn))
 meas ac rxn find routxn at=1k
-print rxp rxn
-if ( rxp < 20meg )
-  echo "warning: xp output resistance below 20 MOhm"
-end
+print rxn
 if ( rxn < 20meg )
   echo "warning: xn output resistance below 20 MOhm"
 end
-
-if ( failed > 0 )
-  echo "mirrors: FAIL"
-else
-  echo "mirrors: done"
-end
 .endc
-
 .end

@@ -1,25 +1,18 @@
 * Quad and mirrors I-V testbench
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vsupply=3.3
 .param vref=1.1
 .param vxphold=1.7
 .param vxnhold=1.1
 
-.include ../../build/netlist/bias.spice
-.include ../../build/netlist/quad.spice
-.include ../../build/netlist/mirrors.spice
-
-* supplies and bias
-vdd vdd 0 {vsupply}
+* Power the cells through ammeters and bias them from 10 uA
+vdd vdd 0 {vdd}
 vquadsupply vdd vddquad 0
 vmirrorsupply vdd vddmirrors 0
 ibias vdd vbn 10u
 rbias vdd vbn 10meg
 xbias vbn vbnc vbp vbpc vbnm vbpm vcg vdd 0 bias
 
-* reference gate and z node through its source resistance
+* Drive the reference gate, and z through its source resistance
 vrq inm 0 {vref}
 vz zsource 0 {vref}
 rz zsource inp 10k
@@ -27,7 +20,7 @@ rz zsource inp 10k
 xquad inp inm da db vbp vddquad 0 quad
 xmirrors da db xp xn vbnm vbpm vddmirrors 0 mirrors
 
-* outputs held at their filter levels, current read out of each pin
+* Hold the outputs at their filter levels and read each pin's current
 vxp xp 0 {vxphold}
 vxn xn 0 {vxnhold}
 
@@ -35,7 +28,6 @@ vxn xn 0 {vxnhold}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-let failed = 0
 let vref = 1.1
 let swing = 0.2
 let level = vref - swing
@@ -51,15 +43,19 @@ set vxphold = 1.75
 set vref = $&vref
 set worst = 10
 
-* supply current at rest
+* Read the supply currents and nodes at rest
 op
 let iquad = i(vquadsupply)
 let imirrors = i(vmirrorsupply)
 let ixp0 = i(vxp)
 let ixn0 = i(vxn)
-print iquad imirrors ixp0 ixn0 v(da) v(db) v(xquad.sa) v(xquad.sb)
+let da_v = v(da)
+let db_v = v(db)
+let sa_v = v(xquad.sa)
+let sb_v = v(xquad.sb)
+print iquad imirrors ixp0 ixn0 da_v db_v sa_v sb_v
 
-* transfer over +-0.4 V
+* Sweep the transfer over +-0.4 V
 dc vz 0.7 1.5 0.005
 let v = v(inp) - v(inm)
 let ixp = i(vxp)
@@ -71,7 +67,6 @@ meas dc gm0 find gmp at=1.1
 meas dc gmn0 find gmn at=1.1
 if ( gm0 <= 0 )
   echo "error: xp does not rise with inp"
-  let failed = failed + 1
 end
 let gmlimit = 0.9 * gm0
 meas dc vlow when gmp=gmlimit rise=1
@@ -88,9 +83,9 @@ meas dc xp_0 find ixp at=1.1
 let comp02 = (xp_p02 - xp_m02) / (0.4 * gm0)
 let comp024 = (xp_p024 - xp_m024) / (0.48 * gm0)
 let comp04 = (xp_p04 - xp_m04) / (0.79 * gm0)
-print gm0 gmn0 vlowrel vhighrel comp02 comp024 comp04
+print gm0 gmn0 xp_0 vlowrel vhighrel comp02 comp024 comp04
 
-* cubic fit over +-swing, odd terms of a symmetric sweep
+* Fit a cubic over +-swing from the odd terms of a symmetric sweep
 dc vz 0.9 1.3 0.005
 let v = v(inp) - v(inm)
 let ixp = i(vxp)
@@ -106,7 +101,7 @@ let hd3_02 = 20 * log10(g3fit * 0.04 / (4 * gmfit))
 let hd3_024 = 20 * log10(g3fit * 0.0576 / (4 * gmfit))
 print gmfit g3fit hd3_02 hd3_024
 
-* headroom at full swing: z low and high, xn down to 0.85 V, xp at the CDTA1 and CDTA2 levels
+* Print Vds - Vdsat at full swing: z low and high, xn down to 0.85 V, xp at the CDTA1 and CDTA2 levels
 foreach state 1 2 3 4
   if ( $state = 1 )
     alter vz dc = $vzlow
@@ -128,147 +123,45 @@ foreach state 1 2 3 4
     alter vxp dc = $vxphigh
   end
   op
-  echo "state $state: inp $&v(inp) xn $&v(xn) xp $&v(xp) da $&v(da) db $&v(db) ixp $&i(vxp) ixn $&i(vxn)"
-  let margin = @m.xquad.xmta.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xquad.xmta.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-  echo "margin $state mta $&margin"
-  if ( margin < $worst )
-    set worst = $&margin
+  let inp_v = v(inp)
+  let xn_v = v(xn)
+  let xp_v = v(xp)
+  let da_v = v(da)
+  let db_v = v(db)
+  let ixp = i(vxp)
+  let ixn = i(vxn)
+  echo "inp_v_$state = $&inp_v"
+  echo "xn_v_$state = $&xn_v"
+  echo "xp_v_$state = $&xp_v"
+  echo "da_v_$state = $&da_v"
+  echo "db_v_$state = $&db_v"
+  echo "ixp_$state = $&ixp"
+  echo "ixn_$state = $&ixn"
+  foreach dev mta mtb moa mia mob mib
+    let margin = @m.xquad.x{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xquad.x{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    echo "margin_{$dev}_$state = $&margin"
+    if ( margin < $worst )
+      set worst = $&margin
+    end
   end
-  let margin = @m.xquad.xmtb.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xquad.xmtb.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-  echo "margin $state mtb $&margin"
-  if ( margin < $worst )
-    set worst = $&margin
+  foreach dev mda mdac mdb mdbc msa msac mfb mfbc msb msbc mfa mfac
+    let margin = @m.xmirrors.x{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xmirrors.x{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+    echo "margin_{$dev}_$state = $&margin"
+    if ( margin < $worst )
+      set worst = $&margin
+    end
   end
-  let margin = @m.xquad.xmoa.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xquad.xmoa.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-  echo "margin $state moa $&margin"
-  if ( margin < $worst )
-    set worst = $&margin
-  end
-  let margin = @m.xquad.xmia.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xquad.xmia.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-  echo "margin $state mia $&margin"
-  if ( margin < $worst )
-    set worst = $&margin
-  end
-  let margin = @m.xquad.xmob.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xquad.xmob.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-  echo "margin $state mob $&margin"
-  if ( margin < $worst )
-    set worst = $&margin
-  end
-  let margin = @m.xquad.xmib.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xquad.xmib.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-  echo "margin $state mib $&margin"
-  if ( margin < $worst )
-    set worst = $&margin
-  end
-  let margin = @m.xmirrors.xmda.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xmirrors.xmda.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-  echo "margin $state mda $&margin"
-  if ( margin < $worst )
-    set worst = $&margin
-  end
-  let margin = @m.xmirrors.xmdac.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xmirrors.xmdac.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-  echo "margin $state mdac $&margin"
-  if ( margin < $worst )
-    set worst = $&margin
-  end
-  let margin = @m.xmirrors.xmdb.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xmirrors.xmdb.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-  echo "margin $state mdb $&margin"
-  if ( margin < $worst )
-    set worst = $&margin
-  end
-  let margin = @m.xmirrors.xmdbc.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xmirrors.xmdbc.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-  echo "margin $state mdbc $&margin"
-  if ( margin < $worst )
-    set worst = $&margin
-  end
-  let margin = @m.xmirrors.xmsa.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xmirrors.xmsa.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-  echo "margin $state msa $&margin"
-  if ( margin < $worst )
-    set worst = $&margin
-  end
-  let margin = @m.xmirrors.xmsac.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xmirrors.xmsac.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-  echo "margin $state msac $&margin"
-  if ( margin < $worst )
-    set worst = $&margin
-  end
-  let margin = @m.xmirrors.xmfb.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xmirrors.xmfb.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-  echo "margin $state mfb $&margin"
-  if ( margin < $worst )
-    set worst = $&margin
-  end
-  let margin = @m.xmirrors.xmfbc.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xmirrors.xmfbc.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-  echo "margin $state mfbc $&margin"
-  if ( margin < $worst )
-    set worst = $&margin
-  end
-  let margin = @m.xmirrors.xmsb.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xmirrors.xmsb.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-  echo "margin $state msb $&margin"
-  if ( margin < $worst )
-    set worst = $&margin
-  end
-  let margin = @m.xmirrors.xmsbc.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xmirrors.xmsbc.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-  echo "margin $state msbc $&margin"
-  if ( margin < $worst )
-    set worst = $&margin
-  end
-  let margin = @m.xmirrors.xmfa.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xmirrors.xmfa.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-  echo "margin $state mfa $&margin"
-  if ( margin < $worst )
-    set worst = $&margin
-  end
-  let margin = @m.xmirrors.xmfac.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xmirrors.xmfac.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-  echo "margin $state mfac $&margin"
-  if ( margin < $worst )
-    set worst = $&margin
-  end
-  let margin = @m.xmirrors.xmpfb.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xmirrors.xmpfb.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-  echo "margin $state mpfb $&margin"
-  if ( margin < $worst )
-    set worst = $&margin
-  end
-  let margin = @m.xmirrors.xmpfbc.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xmirrors.xmpfbc.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-  echo "margin $state mpfbc $&margin"
-  if ( margin < $worst )
-    set worst = $&margin
-  end
-  let margin = @m.xmirrors.xmpxb.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xmirrors.xmpxb.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-  echo "margin $state mpxb $&margin"
-  if ( margin < $worst )
-    set worst = $&margin
-  end
-  let margin = @m.xmirrors.xmpxbc.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xmirrors.xmpxbc.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-  echo "margin $state mpxbc $&margin"
-  if ( margin < $worst )
-    set worst = $&margin
-  end
-  let margin = @m.xmirrors.xmpfa.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xmirrors.xmpfa.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-  echo "margin $state mpfa $&margin"
-  if ( margin < $worst )
-    set worst = $&margin
-  end
-  let margin = @m.xmirrors.xmpfac.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xmirrors.xmpfac.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-  echo "margin $state mpfac $&margin"
-  if ( margin < $worst )
-    set worst = $&margin
-  end
-  let margin = @m.xmirrors.xmpxa.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xmirrors.xmpxa.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-  echo "margin $state mpxa $&margin"
-  if ( margin < $worst )
-    set worst = $&margin
-  end
-  let margin = @m.xmirrors.xmpxac.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xmirrors.xmpxac.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-  echo "margin $state mpxac $&margin"
-  if ( margin < $worst )
-    set worst = $&margin
+  foreach dev mpfb mpfbc mpxb mpxbc mpfa mpfac mpxa mpxac
+    let margin = @m.xmirrors.x{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xmirrors.x{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+    echo "margin_{$dev}_$state = $&margin"
+    if ( margin < $worst )
+      set worst = $&margin
+    end
   end
 end
-echo "worst margin $worst"
+echo "worst_margin = $worst"
 if ( $worst < 0.1 )
   echo "warning: a device is within 100 mV of saturation"
 end
-if ( failed > 0 )
-  echo "quad_iv: FAIL"
-else
-  echo "quad_iv: done"
-end
 .endc
-
 .end
