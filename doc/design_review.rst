@@ -131,7 +131,8 @@ plan, except where a bench is named.
        the ratio change and the extraction.
      - f3db at a crossing after extraction
      - The crossings are run on the extracted core with the final ratio.
-     - ``make crossings``, ``doc/crossings.rst``
+     - ``make crossings``, ``doc/crossings.rst``. The headroom it shows for CDTA1's xp source
+       cascode stays open (``xp1_headroom`` on ``signoff/pending``).
    * - DR16
      - The xschem leaves are typed from device tables into a grid tied by labels, so no
        schematic shows its topology.
@@ -154,7 +155,7 @@ plan, except where a bench is named.
      - The drawn core redraws the locked seeds, so a 40-seed row becomes a fresh draw of the
        true spread.
      - binding offset row fails without a design change
-     - The design is held at 0.33 uA or less over 200 seeds at tt (0.293 uA on the extracted
+     - The design is held at 0.33 uA or less over 200 seeds at tt (0.294 uA on the extracted
        core).
      - ``make offset200``; row ``offset_sigma`` on the extracted core
    * - DR20

@@ -161,3 +161,13 @@ simulated and not kept. Tying CDTA2's input devices to their own wells lowers xp
 Lowering vcg by 0.15 V for both differencers lowers xp1 by 0.13 V, which is not enough at ss_cold.
 The mend needs the xp cascode's gate on a line of its own together with a lower CDTA2 input, and
 it stays open (``xp1_headroom`` in ``signoff/pending``).
+
+Longer nfet bottoms short of headroom at ff_hot
+-----------------------------------------------
+
+The nfet mirror bottoms at W = 34, L = 8.5 have the same W/L as the first cut's 24/6, but at
+ff_hot their Vdsat came out higher, and the headroom states of the ``quad_iv`` block bench left
+them 86 to 90 mV over Vdsat, under the 100 mV that every saturated device must keep. The step
+under vbnm's diode in the bias cell was raised from 30 to 33 kOhm, which moved about 25 mV from
+the cascodes to the bottoms: the bottoms now keep 107 mV at ff_hot and the xn sink cascode
+128 mV.

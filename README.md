@@ -20,7 +20,7 @@ comparator sees it directly.
           +--------|-----------------|xn1----+      +--------|-----------------|xn2----+
                    z1 <--------------+-----------------------------------------+
                    |                                         |
-                  C1 (one MIM unit)                         C2 (two MIM units)
+                  C1 (two MIM units)                        C2 (seven MIM units)
                    |                                         |
                   vss                                       vss
 
@@ -31,45 +31,54 @@ comparator sees it directly.
 
 With gm1 and gm2 the two quads' transconductances, the transfer is
 Iout/Iin = gm1 gm2 / (C1 C2 s^2 + C2 gm1 s + gm1 gm2), so w0 = gm / sqrt(C1 C2) and
-Q = sqrt(C1 / C2).
+Q = sqrt(C1 / C2). The mirrors lag by 16 to 23 degrees at 2 MHz, which raises Q, so C1/C2 is 2/7
+rather than 1/2 and the response stays close to a Butterworth.
 
 ## Results
 
-Every figure below is from the schematic (the xschem leaf cells with their junction areas and
-estimated wire loads; no layout is extracted yet), from the run `signoff run signoff/bohlin.toml`
-(signoff 1.6c) of the commit that carries this table. Corners: tt is typical at 3.3 V and 27 C,
-ss_cold is slow at 3.0 V and -40 C with high resistors and capacitors, ff_hot is fast at 3.6 V
-and 125 C with low resistors and capacitors.
+Every figure below is from `signoff run signoff/bohlin.toml` (signoff 1.6c) of commit 2f3b9a5, in
+which one CDTA's quad and mirrors run from their drawn and extracted layouts (capacitance only) and
+every other block from its xschem schematic with junction areas. Corners: tt is typical at 3.3 V
+and 27 C, ss_cold is slow at 3.0 V and -40 C with high resistors and capacitors, ff_hot is fast at
+3.6 V and 125 C with low resistors and capacitors.
 
 | row | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
-| function_tt: start-up and full-scale step, worst error (%) | at most 3 | 0.165 | | | schematic |
-| function: the same at every corner (%) | at most 3 | 0.165 | 0.155 | 0.189 | schematic |
-| f3db (MHz) | 1.4 to 2.8 | 2.07 | 1.98 | 2.17 | schematic; the drawn core is not extracted yet |
-| dc_gain | 0.98 to 1.02 | 0.9984 | 0.9986 | 0.9981 | schematic |
-| offset_sigma, 40 seeds (uA) | at most 0.4 | 0.395 | | | schematic |
-| cm_change (uA) | at most 0.2 | 0.0020 | 0.0044 | 0.0014 | schematic |
-| thd (dB) | -150 to -40 | -49.5 | -49.2 | -48.9 | schematic |
-| follower_pm, worst of four loops (degrees) | at least 55 | 66.1 | 67.6 | 64.3 | schematic |
-| power (mW) | at most 5 | 2.53 | | | schematic |
+| function_tt: start-up and full-scale step, worst error (%) | at most 3 | 0.162 | | | extracted core |
+| function: the same at every corner (%) | at most 3 | 0.162 | 0.154 | 0.182 | extracted core |
+| f3db (MHz) | 1.4 to 2.8 | 1.943 | 1.786 | 2.155 | extracted core |
+| dc_gain | 0.98 to 1.02 | 0.9984 | 0.9984 | 0.9981 | extracted core |
+| offset_sigma, 40 seeds (uA) | at most 0.4 | 0.335 | | | extracted core |
+| cm_change (uA) | at most 0.2 | 0.0020 | 0.0044 | 0.0014 | extracted core |
+| thd (dB) | -150 to -40 | -52.0 | -51.2 | -51.6 | extracted core |
+| follower_pm, worst of four loops (degrees) | at least 55 | 66.1 | 67.6 | 64.3 | extracted core |
+| power (mW) | at most 5 | 2.57 | | | extracted core |
 | model_f3db (%) | at most 5 | not run | not run | not run | no Verilog-A model yet (pending) |
-| thd_stretch (dB) | -150 to -50 | -49.5 | -49.2 | -48.9 | schematic, missed at every corner |
-| offset_sigma_stretch, 40 seeds (uA) | at most 0.2 | 0.395 | | | schematic, missed |
+| thd_stretch (dB) | -150 to -50 | -52.0 | -51.2 | -51.6 | extracted core, met |
+| offset_sigma_stretch, 40 seeds (uA) | at most 0.2 | 0.335 | | | extracted core, missed |
 
 Rows that the specification does not hold but this project adds:
 
 | row | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
-| offset_gain: each offset sample's own gain | 0.9 to 1.1 | 0.992 to 1.003 | | | schematic, 40 seeds |
-| offset_z1, offset_z2: z nodes at zero input (V) | 0.85 to 1.25 | 1.091 to 1.115 | | | schematic, 40 seeds |
-| offset_vrq, offset_vret: follower outputs at zero input (V) | 1.0 to 1.2 | 1.097 to 1.105 | | | schematic, 40 seeds |
-| vret_shift: vret moved by +-20 uA of output current (mV) | at most 40 | 28.2 | 24.5 | 34.4 | schematic |
+| peak: peaking of Iout/Iin (dB) | at most 0.2 | 0 | 0 | 0.043 | extracted core |
+| overshoot: full-scale step (%) | at most 6 | 1.93 | 0.77 | 4.65 | extracted core |
+| offset_sigma_extremes, 200 seeds (uA) | at most 0.4 | | 0.333 | 0.253 | extracted core |
+| offset_gain: each offset sample's own gain | 0.9 to 1.1 | 0.995 to 1.002 | | | extracted core, 40 seeds |
+| offset_z1, offset_z2: z nodes at zero input (V) | 0.85 to 1.25 | 1.092 to 1.110 | | | extracted core, 40 seeds |
+| offset_vrq, offset_vret: follower outputs at zero input (V) | 1.0 to 1.2 | 1.097 to 1.104 | | | extracted core, 40 seeds |
+| vret_shift: vret moved by +-20 uA of output current (mV) | at most 40 | 28.2 | 24.5 | 34.4 | extracted core |
+| excess_phase: lag from z to xp and xn at 2 MHz, `signoff/core.toml` (degrees) | at most 24 | 18.6 | 15.9 | 22.7 | extracted core |
+
+Over 200 seeds at tt the offset is 0.294 uA sigma on the extracted core (`make offset200`). The
+crossings of the supply, temperature and passive ranges are in `doc/crossings.rst` (`make
+crossings`), and the block figures in `doc/design_notes.rst`.
 
 ## Ports
 
 | pin | direction | level | notes |
 |---|---|---|---|
-| `inp`, `inn` | current in | 20 uA common mode, 20 uA differential at full scale | low impedance (1.3 to 1.9 kOhm, differencer block benches), near 1.9 V |
+| `inp`, `inn` | current in | 20 uA common mode, 20 uA differential at full scale | low impedance (1.3 to 1.9 kOhm, `differencer_sense` block bench), near 1.9 V |
 | `iout` | current out | +-20 uA full scale | into your load returned to `vret`; the output voltage is V(iout) - V(vret) |
 | `vret` | voltage out | vrefin at zero output | load return; sources and sinks the output current through an output impedance of 1.2 to 1.7 kOhm (`follower` bench) |
 | `vrefin` | voltage in | 1.1 V | reference for `vret` and the quads, taken through 10 kOhm in the benches |
@@ -83,32 +92,39 @@ for `iout` within 0.2 V either side of `vrefin`.
 
 ## Building and testing
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice, xschem, Python 3 with pytest, and
-`signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` is
-signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice, xschem, Magic, Netgen, KLayout, Python 3 with
+pytest and numpy, and `signoff`, the project's sign-off command. Only a last line of
+`SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that every failing item stands
+in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | netlists the leaf cells in batch xschem and runs the sign-off of the filter |
-| `make test` | runs the tests, then `signoff run` on every configuration in `signoff/` |
-| `make blocks` | runs the block testbenches at the three corners (not part of CI) |
+| `make` | netlists the leaf cells in batch xschem, draws the core in batch Magic and runs the sign-off of the filter |
+| `make layout` | draws the quad and mirrors into `build/layout/` |
+| `make test` | runs the tests, then `signoff run` on every configuration in `signoff/` (the filter and its drawn core) |
+| `make blocks` | runs the block testbenches at the three corners through `signoff sim` (not part of CI) |
+| `make crossings` | runs every row at the crossings of the specification's ranges and writes `doc/crossings.rst` (not part of CI) |
+| `make offset200` | runs the offset bench over 200 seeds at tt and writes `doc/offset_200.rst` (not part of CI) |
+| `make pictures` | draws the layout pictures in `doc/` |
 
 CI is `.ci/run`, which installs what it uses, runs `make test` and prints `signoff/pending`.
 
 ## Open items
 
 `signoff/pending` lists every row that is not met yet, with its best figure and reason, and every
-part that is not built yet: the drawn core, the Verilog-A model, the crossings, the gm trim and
-the datasheet. CI prints it at the end of every run.
+part that is not built yet: the Verilog-A model and its fault, the gm trim, the datasheet, the
+leaf schematics drawn to show their topology, and the headroom of CDTA1's xp source cascode.
+CI prints it at the end of every run.
 
 ## Sources
 
 | path | contents |
 |---|---|
 | `xschem/` | leaf cells: device tables (`*.toml`), the schematics typed out from them by `typeout.py` |
+| `layout/` | Magic Tcl scripts that draw the quad and mirrors, and the picture script |
 | `spice/` | `cdta.spice` and `bohlin.spice`, the hand-written levels above the leaves |
-| `bench/` | filter testbenches and their shared parts; block testbenches in `bench/block/` |
-| `signoff/` | the sign-off configuration, the specification's locked limits and the pending list |
+| `bench/` | filter testbenches and their shared parts, the core bench, the crossings configuration; block testbenches in `bench/block/` |
+| `signoff/` | the sign-off configurations of the filter and of its drawn core, the locked limits and the pending list |
 | `tests/` | tests of the project's scripts, their cases, and the planted faults |
 | `doc/` | design notes, design review table, design failures |
 
