@@ -61,16 +61,9 @@ blocks: netlist
 	  bench=$$(basename $$deck .sp); \
 	  case $$bench in *_mc) corners=tt; samples="--samples 20";; *) corners="tt ss_cold ff_hot"; samples="";; esac; \
 	  for corner in $$corners; do \
-	    out=build/blocks/$$bench.$$corner; runs=$$((runs + 1)); \
-	    echo "blocks: signoff sim bench/block/blocks.toml $$bench --corner $$corner --schematic $$samples"; \
-	    signoff sim -j 1 --schematic --out $$out $$samples bench/block/blocks.toml $$bench --corner $$corner >$$out.log 2>&1 \
+	    runs=$$((runs + 1)); \
+	    bench/block/sim.sh build/blocks/$$bench.$$corner $$bench $$corner $$samples \
 	      || { failed=$$((failed + 1)); echo "blocks: $$bench at $$corner failed"; }; \
-	    cat $$out.log; \
-	    if [ -f $$out/spec/$$bench/$$corner/run.log ]; then \
-	      echo "figures of $$out/spec/$$bench/$$corner/run.log:" >>$$out.log; \
-	      sed -nE 's/^([A-Za-z_][A-Za-z0-9_]*) *= *([-+0-9.eE]+).*/\1 = \2/p' $$out/spec/$$bench/$$corner/run.log \
-	        | awk '!seen[$$1]++' >>$$out.log; \
-	    fi; \
 	  done; \
 	done; \
 	echo "blocks: $$runs runs, $$failed failed, $$(( $$(date +%s) - started )) s, logs in build/blocks"; \
@@ -98,16 +91,8 @@ crossings: netlist
 	  bench/crossings.toml); \
 	test -n "$$corners" || { echo "crossings: bench/crossings.toml has no corner"; exit 1; }; \
 	for corner in $$corners; do \
-	  out=build/crossings/quad_iv.$$corner; \
-	  echo "crossings: signoff sim bench/block/blocks.toml quad_iv --corner $$corner --schematic"; \
-	  signoff sim -j 1 --schematic --out $$out bench/block/blocks.toml quad_iv --corner $$corner >$$out.log 2>&1 \
+	  bench/block/sim.sh build/crossings/quad_iv.$$corner quad_iv $$corner \
 	    || { failed=1; echo "crossings: quad_iv at $$corner failed"; }; \
-	  cat $$out.log; \
-	  if [ -f $$out/spec/quad_iv/$$corner/run.log ]; then \
-	    echo "figures of $$out/spec/quad_iv/$$corner/run.log:" >>$$out.log; \
-	    sed -nE 's/^([A-Za-z_][A-Za-z0-9_]*) *= *([-+0-9.eE]+).*/\1 = \2/p' $$out/spec/quad_iv/$$corner/run.log \
-	      | awk '!seen[$$1]++' >>$$out.log; \
-	  fi; \
 	done; \
 	tail -n 1 build/crossings/signoff.log | grep -q '^SIGNOFF \(PASS\|PARTIAL\)' \
 	  || { failed=1; echo "crossings: signoff did not pass, see doc/crossings.rst and build/crossings/signoff.log"; }; \

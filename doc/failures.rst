@@ -140,7 +140,7 @@ and 0.05 dB of peaking at ff_hot on the extracted core.
 THD at the hot crossings
 ------------------------
 
-With the ratio at 4/13 the thd bench gave -44.0 dB at slow, 125 C, 3.0 V with high passives, less
+With the ratio at 4/13 the thd bench gave -44.0 dB on the schematic at slow, 125 C, 3.0 V with high passives, less
 than 5 dB inside the specification's -40 dB, because the lower ratio lowers the loop gain at
 100 kHz and gm falls when hot. A sweep of the quad's ratio n from 3 to 6 (quad and filter benches,
 same tail current) gave gm of 116 / 99 / 86 / 76 uS and THD at that crossing of -48.0 / -44.0 /
