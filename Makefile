@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist schematics layout pictures signoff test blocks clean
+.PHONY: all netlist schematics layout model pictures signoff test blocks clean
 
 all: signoff
 
@@ -35,16 +35,23 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@ || { echo "layout: $@ was not written"; exit 1; }
 
+# compile the CDTA model for ngspice
+model: build/model/cdta.osdi
+
+build/model/cdta.osdi: model/cdta.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # picture each drawn cell for the docs
 pictures: layout
 	@for cell in $(LAYOUTS); do \
 	  klayout -zz -r layout/picture.py -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png || exit 1; \
 	done
 
-signoff: netlist layout
+signoff: netlist layout model
 	signoff run signoff/bohlin.toml
 
-test: netlist layout
+test: netlist layout model
 	python3 -m pytest -q tests
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -54,7 +61,7 @@ test: netlist layout
 	done
 
 # block testbenches through signoff sim at the locked corners, outside CI
-blocks: netlist
+blocks: netlist model
 	@mkdir -p build/blocks
 	@started=$$(date +%s); runs=0; failed=0; \
 	for deck in bench/block/*.sp; do \
@@ -73,7 +80,7 @@ blocks: netlist
 OFFSET200 := signoff sim signoff/bohlin.toml offset --corner tt --samples 200
 
 .PHONY: offset200
-offset200: netlist layout
+offset200: netlist layout model
 	@mkdir -p build
 	$(OFFSET200) | tee build/offset200.log
 	python3 bench/offset_spread.py build/signoff/bohlin.sim.offset/spec/offset doc/offset_200.rst --corner tt \
@@ -81,7 +88,7 @@ offset200: netlist layout
 
 # crossings of the specification's ranges and the quad headroom there, outside CI
 .PHONY: crossings
-crossings: netlist
+crossings: netlist model
 	@mkdir -p build/crossings
 	signoff run bench/crossings.toml --only spec 2>&1 | tee build/crossings/signoff.log
 	python3 bench/crossings_table.py --commit $$(git rev-parse --short HEAD) \
@@ -100,3 +107,46 @@ crossings: netlist
 
 clean:
 	rm -rf build
+
+# datasheet benches at the locked corners, then its curves, pages and table, outside CI
+# The table and the offset histogram read the last signoff run of signoff/bohlin.toml, so run
+# make signoff first whenever a bench, a cell or the layout has changed since.
+DATASHEET := bench/datasheet/datasheet.toml
+DATASHEET_SIM := signoff sim -j 2 $(DATASHEET)
+DATASHEET_CORNERS := --corner tt,ss_cold,ff_hot
+DATASHEET_RUNS := build/signoff/datasheet.sim
+
+.PHONY: datasheet
+datasheet: netlist layout
+	@mkdir -p build/datasheet
+	@started=$$(date +%s); failed=0; \
+	for bench in response transient distortion supply output_range compliance; do \
+	  case $$bench in distortion) corners="--corner tt";; *) corners="$(DATASHEET_CORNERS)";; esac; \
+	  echo "datasheet: $(DATASHEET_SIM) $$bench $$corners"; \
+	  $(DATASHEET_SIM) $$bench $$corners > build/datasheet/$$bench.log 2>&1 \
+	    || { failed=$$((failed + 1)); echo "datasheet: $$bench failed, see build/datasheet/$$bench.log"; }; \
+	done; \
+	echo "datasheet: benches run in $$(( $$(date +%s) - started )) s, $$failed failed"; \
+	test $$failed -eq 0
+	@commit=$$(git rev-parse --short HEAD); set -e; \
+	python3 bench/datasheet/response.py $(DATASHEET_RUNS).response/spec/response \
+	  --png doc/datasheet_response.png --rst doc/datasheet_response.rst --commit $$commit \
+	  --command "$(DATASHEET_SIM) response $(DATASHEET_CORNERS)"; \
+	python3 bench/datasheet/transient.py $(DATASHEET_RUNS).transient/spec/transient \
+	  --png doc/datasheet_transient.png --rst doc/datasheet_transient.rst --commit $$commit \
+	  --command "$(DATASHEET_SIM) transient $(DATASHEET_CORNERS)"; \
+	python3 bench/datasheet/distortion.py $(DATASHEET_RUNS).distortion/spec/distortion/tt \
+	  --png doc/datasheet_distortion.png --rst doc/datasheet_distortion.rst --commit $$commit \
+	  --command "$(DATASHEET_SIM) distortion --corner tt"; \
+	python3 bench/datasheet/supply.py $(DATASHEET_RUNS).supply/spec/supply \
+	  --rst doc/datasheet_supply.rst --commit $$commit \
+	  --command "$(DATASHEET_SIM) supply $(DATASHEET_CORNERS)"; \
+	python3 bench/datasheet/output_range.py $(DATASHEET_RUNS).output_range/spec/output_range \
+	  $(DATASHEET_RUNS).compliance/spec/compliance --rst doc/datasheet_range.rst --commit $$commit \
+	  --range-command "$(DATASHEET_SIM) output_range $(DATASHEET_CORNERS)" \
+	  --compliance-command "$(DATASHEET_SIM) compliance $(DATASHEET_CORNERS)"; \
+	python3 bench/datasheet/offset_histogram.py build/signoff/bohlin/spec/offset doc/offset_200.rst \
+	  --png doc/datasheet_offset.png --rst doc/datasheet_offset.rst --commit $$commit \
+	  --command "signoff run signoff/bohlin.toml"; \
+	python3 bench/datasheet/table.py build/signoff/bohlin doc/datasheet_table.rst --commit $$commit \
+	  --command "signoff run signoff/bohlin.toml"

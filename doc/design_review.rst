@@ -143,14 +143,17 @@ plan, except where a bench is named.
      - The mirrors are not single-pole, so a model whose gm pole is their -3 dB point gives f3db
        11 to 14% low.
      - breaks model_f3db
-     - The model's pole is to be fitted to the phase near f3db, with the kit's MIM units in the
-       model deck.
-     - comes with the Verilog-A model (``verilog_a_model`` on ``signoff/pending``)
+     - The model's poles are fitted to the phase of z to xp and z to xn from 0.5 to 1.5 times
+       the transistors' f3db, with the residual magnitude error printed, and the model filter
+       uses the kit's MIM units of the same size and count. Two equal poles fit the mirrors
+       within 0.12 degrees of phase and 1.1% of magnitude.
+     - row ``model_f3db`` at every corner (``model`` bench), 0.58 to 1.14% low
    * - DR18
      - One cubic term of one sign on both outputs makes the model's THD 16 dB wrong.
      - model records wrong by 16 dB
      - The cubic term flips with its output and is fitted apart on xp and xn.
-     - comes with the Verilog-A model
+     - ``model`` bench, which prints ``model_thd_db`` (-52.7 / -51.7 / -52.4 dB) beside the
+       ``thd`` row's -52.0 / -51.2 / -51.6 dB; ``model_records`` bench of the datasheet
    * - DR19
      - The drawn core redraws the locked seeds, so a 40-seed row becomes a fresh draw of the
        true spread.
@@ -161,9 +164,10 @@ plan, except where a bench is named.
    * - DR20
      - The planned model fault moves gm by about 1% and lowers distortion, so no row can fail.
      - the model fault is not met
-     - A quad at L = 6 um or mirror bottoms at twice their length, against a row on the model's
-       gm window or the core's excess phase.
-     - comes with the model (``model_fault`` on ``signoff/pending``)
+     - The quad at L = 6 um in both its device table and its layout script, against the row
+       ``model_gm_tt`` (101.8 to 107.5 uS). It raises gm to 113.8 uS at tt, and no row of the
+       filter itself fails.
+     - ``[[fault]]`` ``tests/faults/quad_length.patch`` of ``signoff/bohlin.toml``
    * - DR21
      - A core row on gm cannot see a capacitance-only extraction.
      - the core configuration checks nothing that the layout changes
