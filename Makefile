@@ -117,11 +117,11 @@ DATASHEET_CORNERS := --corner tt,ss_cold,ff_hot
 DATASHEET_RUNS := build/signoff/datasheet.sim
 
 .PHONY: datasheet
-datasheet: netlist layout
+datasheet: netlist layout model
 	@mkdir -p build/datasheet
 	@started=$$(date +%s); failed=0; \
-	for bench in response transient distortion supply output_range compliance; do \
-	  case $$bench in distortion) corners="--corner tt";; *) corners="$(DATASHEET_CORNERS)";; esac; \
+	for bench in response transient distortion supply output_range compliance model_records; do \
+	  case $$bench in distortion|model_records) corners="--corner tt";; *) corners="$(DATASHEET_CORNERS)";; esac; \
 	  echo "datasheet: $(DATASHEET_SIM) $$bench $$corners"; \
 	  $(DATASHEET_SIM) $$bench $$corners > build/datasheet/$$bench.log 2>&1 \
 	    || { failed=$$((failed + 1)); echo "datasheet: $$bench failed, see build/datasheet/$$bench.log"; }; \
@@ -148,5 +148,8 @@ datasheet: netlist layout
 	python3 bench/datasheet/offset_histogram.py build/signoff/bohlin/spec/offset doc/offset_200.rst \
 	  --png doc/datasheet_offset.png --rst doc/datasheet_offset.rst --commit $$commit \
 	  --command "signoff run signoff/bohlin.toml"; \
+	python3 model/plot_records.py $(DATASHEET_RUNS).model_records/spec/model_records/tt \
+	  --rst doc/datasheet_model.rst --commit $$commit \
+	  --command "$(DATASHEET_SIM) model_records --corner tt"; \
 	python3 bench/datasheet/table.py build/signoff/bohlin doc/datasheet_table.rst --commit $$commit \
 	  --command "signoff run signoff/bohlin.toml"

@@ -48,3 +48,13 @@ def test_plots_are_written(tmp_path):
     plot_records.plot_spectrum(spectrum, "test", tmp_path / "spectrum.png")
     assert (tmp_path / "thd.png").stat().st_size > 1000
     assert (tmp_path / "spectrum.png").stat().st_size > 1000
+
+
+def test_fragment_names_the_run_and_orders_the_table(tmp_path):
+    data = plot_records.read_csv(CASES / "model_thd_map.csv", COLUMNS)
+    text = plot_records.fragment(data, "signoff sim X of commit abc1234", tmp_path / "a.png", tmp_path / "b.png")
+    assert "signoff sim X of commit abc1234" in text
+    rows = text.split("   * - ")[1:]
+    assert rows[0].split()[:4] == ["frequency", "(kHz)", "-", "5"]
+    assert rows[1].split() == ["100", "-", "-77.6", "-", "-65.4", "-", "-52.7"]
+    assert rows[2].split() == ["1000", "-", "-67.0", "-", "not", "run", "-", "-43.0"]

@@ -1,0 +1,2 @@
+* a bench that the run read
+.end

@@ -36,26 +36,32 @@ rather than 1/2 and the response stays close to a Butterworth.
 
 ## Results
 
-Every figure below is from `signoff run signoff/bohlin.toml` (signoff 1.6c) of commit 2f3b9a5, in
-which one CDTA's quad and mirrors run from their drawn and extracted layouts (capacitance only) and
-every other block from its xschem schematic with junction areas. Corners: tt is typical at 3.3 V
-and 27 C, ss_cold is slow at 3.0 V and -40 C with high resistors and capacitors, ff_hot is fast at
-3.6 V and 125 C with low resistors and capacitors.
+The datasheet, with its curves and the table of every row at every corner, is `doc/datasheet.rst`.
+Every figure below is from `signoff run signoff/bohlin.toml` (signoff 1.6c) of commit 51f28fe, whose
+transistor figures equal those of commit 2f3b9a5, in which the quad and mirrors of both CDTAs run
+from their drawn and extracted layouts (capacitance only) and every other block from its xschem
+schematic with junction areas. Corners: tt is typical at 3.3 V and 27 C, ss_cold is slow at 3.0 V
+and -40 C with high resistors and capacitors, ff_hot is fast at 3.6 V and 125 C with low resistors
+and capacitors.
 
-| row | limit | tt | ss_cold | ff_hot | from |
-|---|---|---|---|---|---|
-| function_tt: start-up and full-scale step, worst error (%) | at most 3 | 0.162 | | | extracted core |
-| function: the same at every corner (%) | at most 3 | 0.162 | 0.154 | 0.182 | extracted core |
-| f3db (MHz) | 1.4 to 2.8 | 1.943 | 1.786 | 2.155 | extracted core |
-| dc_gain | 0.98 to 1.02 | 0.9984 | 0.9984 | 0.9981 | extracted core |
-| offset_sigma, 40 seeds (uA) | at most 0.4 | 0.335 | | | extracted core |
-| cm_change (uA) | at most 0.2 | 0.0020 | 0.0044 | 0.0014 | extracted core |
-| thd (dB) | -150 to -40 | -52.0 | -51.2 | -51.6 | extracted core |
-| follower_pm, worst of four loops (degrees) | at least 55 | 66.1 | 67.6 | 64.3 | extracted core |
-| power (mW) | at most 5 | 2.57 | | | extracted core |
-| model_f3db (%) | at most 5 | not run | not run | not run | no Verilog-A model yet (pending) |
-| thd_stretch (dB) | -150 to -50 | -52.0 | -51.2 | -51.6 | extracted core, met |
-| offset_sigma_stretch, 40 seeds (uA) | at most 0.2 | 0.335 | | | extracted core, missed |
+| row | limit | tt | ss_cold | ff_hot | from | model (tt / ss_cold / ff_hot) |
+|---|---|---|---|---|---|---|
+| function_tt: start-up and full-scale step, worst error (%) | at most 3 | 0.162 | | | extracted core | |
+| function: the same at every corner (%) | at most 3 | 0.162 | 0.154 | 0.182 | extracted core | |
+| f3db (MHz) | 1.4 to 2.8 | 1.943 | 1.786 | 2.155 | extracted core | 1.926 / 1.775 / 2.130 |
+| dc_gain | 0.98 to 1.02 | 0.9984 | 0.9984 | 0.9981 | extracted core | 0.9983 / 0.9986 / 0.9979 |
+| offset_sigma, 40 seeds (uA) | at most 0.4 | 0.335 | | | extracted core | |
+| cm_change (uA) | at most 0.2 | 0.0020 | 0.0044 | 0.0014 | extracted core | |
+| thd (dB) | -150 to -40 | -52.0 | -51.2 | -51.6 | extracted core | -52.7 / -51.7 / -52.4 |
+| follower_pm, worst of four loops (degrees) | at least 55 | 66.1 | 67.6 | 64.3 | extracted core | |
+| power (mW) | at most 5 | 2.57 | | | extracted core | |
+| model_f3db: model against transistors (%) | at most 5 | 0.81 | 0.58 | 1.14 | model and extracted core | the model reads low at all three |
+| thd_stretch (dB) | -150 to -50 | -52.0 | -51.2 | -51.6 | extracted core, met | |
+| offset_sigma_stretch, 40 seeds (uA) | at most 0.2 | 0.335 | | | extracted core, missed | |
+
+The model column is from the `model` bench of the same run, which fits the Verilog-A model at each
+corner from the block benches and runs the filter on it (see `doc/design_notes.rst`, Verilog-A
+model).
 
 Rows that the specification does not hold but this project adds:
 
@@ -69,6 +75,9 @@ Rows that the specification does not hold but this project adds:
 | offset_vrq, offset_vret: follower outputs at zero input (V) | 1.0 to 1.2 | 1.097 to 1.104 | | | extracted core, 40 seeds |
 | vret_shift: vret moved by +-20 uA of output current (mV) | at most 40 | 28.2 | 24.5 | 34.4 | extracted core |
 | excess_phase: lag from z to xp and xn at 2 MHz, `signoff/core.toml` (degrees) | at most 24 | 18.6 | 15.9 | 22.7 | extracted core |
+| model_gm_tt, model_gm_ss_cold, model_gm_ff_hot: fitted gm (uS) | 101.8 to 107.5, 113.0 to 119.3, 91.0 to 96.1 | 103.9 | 115.3 | 92.8 | model, fitted on the extracted core |
+| model_alphap1, model_alphan1, model_alphap2: fitted current gains | 0.995 to 1.005 | 0.999985 | 0.999963 | 0.999984 | model, least of three |
+| model_fg1, model_fg2: two equal poles of quad and mirrors (MHz) | 9 to 16 | 12.2 | 14.4 | 10.0 | model, fitted on the extracted core |
 
 Over 200 seeds at tt the offset is 0.294 uA sigma on the extracted core (`make offset200`). The
 crossings of the supply, temperature and passive ranges are in `doc/crossings.rst` (`make
@@ -92,8 +101,8 @@ for `iout` within 0.2 V either side of `vrefin`.
 
 ## Building and testing
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice, xschem, Magic, Netgen, KLayout, Python 3 with
-pytest and numpy, and `signoff`, the project's sign-off command. Only a last line of
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice, xschem, Magic, Netgen, KLayout, OpenVAF,
+Python 3 with pytest, numpy, scipy and matplotlib, and `signoff`, the project's sign-off command. Only a last line of
 `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that every failing item stands
 in `signoff/pending`.
 
@@ -101,19 +110,21 @@ in `signoff/pending`.
 |---|---|
 | `make` | netlists the leaf cells in batch xschem, draws the core in batch Magic and runs the sign-off of the filter |
 | `make layout` | draws the quad and mirrors into `build/layout/` |
+| `make model` | compiles `model/cdta.va` with OpenVAF into `build/model/` |
 | `make test` | runs the tests, then `signoff run` on every configuration in `signoff/` (the filter and its drawn core) |
 | `make blocks` | runs the block testbenches at the three corners through `signoff sim` (not part of CI) |
 | `make crossings` | runs every row at the crossings of the specification's ranges and writes `doc/crossings.rst` (not part of CI) |
 | `make offset200` | runs the offset bench over 200 seeds at tt and writes `doc/offset_200.rst` (not part of CI) |
 | `make pictures` | draws the layout pictures in `doc/` |
+| `make datasheet` | runs the datasheet testbenches and the model records, and rebuilds the curves, fragments and table of `doc/datasheet.rst` from the last `make signoff` (not part of CI) |
 
 CI is `.ci/run`, which installs what it uses, runs `make test` and prints `signoff/pending`.
 
 ## Open items
 
 `signoff/pending` lists every row that is not met yet, with its best figure and reason, and every
-part that is not built yet: the Verilog-A model and its fault, the gm trim, the datasheet, the
-leaf schematics drawn to show their topology, and the headroom of CDTA1's xp source cascode.
+part that is not built yet: the gm trim, the leaf schematics drawn to show their topology, and the
+headroom of CDTA1's xp source cascode.
 CI prints it at the end of every run.
 
 ## Sources
@@ -122,6 +133,7 @@ CI prints it at the end of every run.
 |---|---|
 | `xschem/` | leaf cells: device tables (`*.toml`), the schematics typed out from them by `typeout.py` |
 | `layout/` | Magic Tcl scripts that draw the quad and mirrors, and the picture script |
+| `model/` | the CDTA's Verilog-A model, its fitting bench and decks, and the model records |
 | `spice/` | `cdta.spice` and `bohlin.spice`, the hand-written levels above the leaves |
 | `bench/` | filter testbenches and their shared parts, the core bench, the crossings configuration; block testbenches in `bench/block/` |
 | `signoff/` | the sign-off configurations of the filter and of its drawn core, the locked limits and the pending list |
