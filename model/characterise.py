@@ -326,13 +326,20 @@ def fit_model(folder, includes):
     return parameters, f3db_transistors
 
 
-def main():
+def run_environment(script):
+    """The run folder and the header and netlist that signoff gives a command bench; None outside signoff."""
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
+        return Path(os.environ["SIGNOFF_DIR"]), [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
     except KeyError as missing:
-        print(f"model: {missing} is not set; run this through signoff", file=sys.stderr)
+        print(f"{script}: {missing} is not set; run this through signoff", file=sys.stderr)
+        return None
+
+
+def main():
+    environment = run_environment("model")
+    if not environment:
         return 2
+    folder, includes = environment
     try:
         parameters, f3db_transistors = fit_model(folder, includes)
         run_deck(folder, "filter_model.sp", includes)

@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 # Bohlin model records
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -33,12 +31,10 @@ def record(folder, includes, name, peak, frequency, periods):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
-    except KeyError as missing:
-        print(f"records: {missing} is not set; run this through signoff", file=sys.stderr)
+    environment = characterise.run_environment("records")
+    if not environment:
         return 2
+    folder, includes = environment
     try:
         characterise.fit_model(folder, includes)
 

@@ -1,6 +1,7 @@
 """Tests of the crossings table."""
 
 import importlib.util
+import json
 import subprocess
 import sys
 from pathlib import Path
@@ -88,6 +89,21 @@ def test_extracted_netlist_is_named(tmp_path):
     output = tmp_path / "crossings.rst"
     assert write(values, output).returncode == 0
     assert "commit abc1234 on the extracted netlists." in output.read_text().splitlines()[0]
+
+
+def test_notes_on_schematic_blocks_name_the_extracted_cells(tmp_path):
+    print("a run whose notes name the blocks without a layout")
+    report = json.loads(REPORT.read_text())
+    report["checks"]["spec"]["notes"].append("bias, follower: simulated from the SPICE netlist, with no layout extracted")
+    report_path = tmp_path / "report.json"
+    report_path.write_text(json.dumps(report))
+    output = tmp_path / "crossings.rst"
+    done = subprocess.run([sys.executable, str(SCRIPT), str(CASES / "crossings_values.csv"), str(output),
+                           "--report", str(report_path), "--commit", "abc1234"], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    first = output.read_text().splitlines()[0]
+    assert "on the extracted netlists of the drawn cells, with the blocks named below from their schematics" in first
+    assert "- bias, follower: simulated from the SPICE netlist, with no layout extracted" in output.read_text()
 
 
 @pytest.mark.parametrize("case", ["crossings_garbled.csv", "crossings_bad_value.csv", "crossings_short_line.csv",

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Datasheet THD against amplitude"""
 
-import argparse
 import re
 import sys
 from pathlib import Path
@@ -92,12 +91,7 @@ def render(figures, source, command, commit, png):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", type=Path, help="the bench's run folder at its corner")
-    parser.add_argument("--png", type=Path, required=True)
-    parser.add_argument("--rst", type=Path, required=True)
-    parser.add_argument("--command", required=True, help="the signoff command that made the run")
-    parser.add_argument("--commit", required=True)
+    parser = runs.page_parser(__doc__, "the bench's run folder at its corner")
     args = parser.parse_args(argv)
 
     # Read every amplitude

@@ -1,5 +1,6 @@
 """Datasheet run folders"""
 
+import argparse
 import math
 from pathlib import Path
 
@@ -114,3 +115,15 @@ def pyplot():
     from matplotlib import pyplot
     pyplot.rcParams.update({"font.size": 9})
     return pyplot
+
+
+def page_parser(description, folder_help, png=True):
+    """Arguments of a script that draws one bench's runs into a datasheet page."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("folder", type=Path, help=folder_help)
+    if png:
+        parser.add_argument("--png", type=Path, required=True)
+    parser.add_argument("--rst", type=Path, required=True)
+    parser.add_argument("--command", required=True, help="the signoff command that made the runs")
+    parser.add_argument("--commit", required=True)
+    return parser

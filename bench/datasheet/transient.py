@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Datasheet full-scale step"""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -87,12 +86,7 @@ def render(figures, source, command, commit, png):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", type=Path, help="the bench's folder of corner runs")
-    parser.add_argument("--png", type=Path, required=True)
-    parser.add_argument("--rst", type=Path, required=True)
-    parser.add_argument("--command", required=True, help="the signoff command that made the runs")
-    parser.add_argument("--commit", required=True)
+    parser = runs.page_parser(__doc__, "the bench's folder of corner runs")
     args = parser.parse_args(argv)
 
     # Read each corner's waveform
