@@ -16,15 +16,15 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 
 def write(root, output):
-    return table.main([str(root / "build"), str(output), "--root", str(root), "--config", "signoff/case.toml",
+    return table.main([str(root / "run"), str(output), "--root", str(root), "--config", "signoff/case.toml",
                        "--command", "signoff run signoff/case.toml", "--commit", "abc1234"])
 
 
 def lines(root=RUN):
     corners, rows = table.read_config("signoff/case.toml", root)
-    values = table.crossings_table.read_values(root / "build" / "spec" / "values.csv")
-    verdicts, _ = table.crossings_table.read_verdicts(root / "build" / "report.json")
-    return {line["row"]: line for line in table.build(corners, rows, values, verdicts, root / "build" / "spec")}
+    values = table.crossings_table.read_values(root / "run" / "spec" / "values.csv")
+    verdicts, _ = table.crossings_table.read_verdicts(root / "run" / "report.json")
+    return {line["row"]: line for line in table.build(corners, rows, values, verdicts, root / "run" / "spec")}
 
 
 def copy(tmp_path):
@@ -98,7 +98,7 @@ def test_table_names_its_run(tmp_path):
 def test_bad_values_fail(tmp_path, old, new, message):
     print(f"values.csv with {old!r} as {new!r}")
     root = copy(tmp_path)
-    edit(root / "build" / "spec" / "values.csv", old, new)
+    edit(root / "run" / "spec" / "values.csv", old, new)
     with pytest.raises(ValueError, match=message):
         write(root, tmp_path / "table.rst")
     assert not (tmp_path / "table.rst").exists()
@@ -107,13 +107,13 @@ def test_bad_values_fail(tmp_path, old, new, message):
 def test_unmeasured_row_that_the_report_passes_fails(tmp_path):
     print("model_f3db passed with no value")
     root = copy(tmp_path)
-    edit(root / "build" / "report.json", '"name": "model_f3db", "status": "fail"', '"name": "model_f3db", "status": "pass"')
+    edit(root / "run" / "report.json", '"name": "model_f3db", "status": "fail"', '"name": "model_f3db", "status": "pass"')
     with pytest.raises(ValueError, match="no values"):
         write(root, tmp_path / "table.rst")
 
 
-@pytest.mark.parametrize("name", ["build/report.json", "build/spec/values.csv", "signoff/case.limits.toml",
-                                  "build/spec/ac"])
+@pytest.mark.parametrize("name", ["run/report.json", "run/spec/values.csv", "signoff/case.limits.toml",
+                                  "run/spec/ac"])
 def test_missing_file_fails(tmp_path, name):
     print(f"without {name}")
     root = copy(tmp_path)
@@ -126,7 +126,7 @@ def test_missing_file_fails(tmp_path, name):
 def test_garbled_report_fails(tmp_path):
     print("report.json cut short")
     root = copy(tmp_path)
-    report = root / "build" / "report.json"
+    report = root / "run" / "report.json"
     report.write_text(report.read_text()[:200])
     with pytest.raises(ValueError, match="report.json"):
         write(root, tmp_path / "table.rst")
@@ -143,10 +143,10 @@ def test_stale_run_fails(tmp_path):
 def test_measured_model_row_comes_from_the_model(tmp_path):
     print("model_f3db measured at every corner")
     root = copy(tmp_path)
-    with open(root / "build" / "spec" / "values.csv", "a") as values:
+    with open(root / "run" / "spec" / "values.csv", "a") as values:
         values.write("".join(f"model_f3db,{corner},{number},%,schematic\n"
                              for corner, number in zip(CORNERS, (1.2, 2.5, 0.8))))
-    edit(root / "build" / "report.json", '"name": "model_f3db", "status": "fail"', '"name": "model_f3db", "status": "pass"')
+    edit(root / "run" / "report.json", '"name": "model_f3db", "status": "fail"', '"name": "model_f3db", "status": "pass"')
     row = lines(root)["model_f3db (%)"]
     assert row["cells"] == {"tt": "1.2", "ss_cold": "2.5", "ff_hot": "0.8"}
     assert (row["source"], row["status"]) == ("model", "met")

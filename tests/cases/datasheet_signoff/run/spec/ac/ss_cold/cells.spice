@@ -1,0 +1,3 @@
+* The cells of bench ac
+* quad, extracted by Magic
+* bias

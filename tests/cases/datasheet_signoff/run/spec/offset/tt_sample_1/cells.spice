@@ -1,0 +1,2 @@
+* The cells of bench offset
+* quad, extracted by Magic

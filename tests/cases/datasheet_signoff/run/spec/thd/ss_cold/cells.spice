@@ -1,0 +1,3 @@
+* The cells of bench thd
+* quad, extracted by Magic
+* bias
