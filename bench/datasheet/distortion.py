@@ -74,10 +74,7 @@ def plot(figures, path):
     axes.set_ylabel("THD (dB)")
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="upper left")
-    drawing.tight_layout()
-    size = runs.save(drawing, path)
-    pyplot.close(drawing)
-    return size
+    return runs.save(drawing, path)
 
 
 def render(figures, source, command, commit, png):

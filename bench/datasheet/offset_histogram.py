@@ -68,10 +68,7 @@ def plot(offsets, figures, summary, path):
     axes.set_ylabel("samples")
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="upper left")
-    drawing.tight_layout()
-    size = runs.save(drawing, path)
-    pyplot.close(drawing)
-    return size
+    return runs.save(drawing, path)
 
 
 def render(figures, summary, source, command, commit, png):

@@ -52,10 +52,7 @@ def plot(curves, path):
     lower.set_xlabel("frequency (Hz)")
     for axes in (upper, lower):
         axes.grid(True, which="both", linewidth=0.3)
-    drawing.tight_layout()
-    size = runs.save(drawing, path)
-    pyplot.close(drawing)
-    return size
+    return runs.save(drawing, path)
 
 
 def render(figures, source, command, commit, png):

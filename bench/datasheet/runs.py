@@ -100,9 +100,11 @@ def figure(png, caption):
 
 
 def save(plot, path):
-    """Write a figure as a small PNG of about 640 x 420 pixels."""
+    """Lay out, write and close a figure as a small PNG of about 640 x 420 pixels."""
+    plot.tight_layout()
     plot.set_size_inches(6.4, 4.2)
     plot.savefig(path, dpi=100)
+    pyplot().close(plot)
     size = Path(path).stat().st_size
     if size > 100_000:
         raise ValueError(f"{path}: {size} bytes, more than 100 kB")

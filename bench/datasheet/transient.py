@@ -68,10 +68,7 @@ def plot(curves, path):
     axes.set_ylabel("Iout (uA)")
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="lower right")
-    drawing.tight_layout()
-    size = runs.save(drawing, path)
-    pyplot.close(drawing)
-    return size
+    return runs.save(drawing, path)
 
 
 def render(figures, source, command, commit, png):
