@@ -48,8 +48,12 @@ pictures: layout
 	  klayout -zz -r layout/picture.py -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png || exit 1; \
 	done
 
+# the commit of each run is kept beside its report, for the datasheet
+RUN_COMMIT := git describe --always --dirty --abbrev=7
+
 signoff: netlist layout model
 	signoff run signoff/bohlin.toml
+	$(RUN_COMMIT) > build/signoff/bohlin/commit
 
 test: netlist layout model
 	python3 -m pytest -q tests
@@ -57,6 +61,7 @@ test: netlist layout model
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	  $(RUN_COMMIT) > build/signoff/$$(basename $$config .toml)/commit; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || exit 1; \
 	done
 
@@ -128,7 +133,9 @@ datasheet: netlist layout model
 	done; \
 	echo "datasheet: benches run in $$(( $$(date +%s) - started )) s, $$failed failed"; \
 	test $$failed -eq 0
-	@commit=$$(git rev-parse --short HEAD); set -e; \
+	@commit=$$($(RUN_COMMIT)); set -e; \
+	signed=$$(cat build/signoff/bohlin/commit) \
+	  || { echo "datasheet: no commit is recorded for the last sign-off; run make signoff first"; exit 1; }; \
 	python3 bench/datasheet/response.py $(DATASHEET_RUNS).response/spec/response \
 	  --png doc/datasheet_response.png --rst doc/datasheet_response.rst --commit $$commit \
 	  --command "$(DATASHEET_SIM) response $(DATASHEET_CORNERS)"; \
@@ -146,10 +153,10 @@ datasheet: netlist layout model
 	  --range-command "$(DATASHEET_SIM) output_range $(DATASHEET_CORNERS)" \
 	  --compliance-command "$(DATASHEET_SIM) compliance $(DATASHEET_CORNERS)"; \
 	python3 bench/datasheet/offset_histogram.py build/signoff/bohlin/spec/offset doc/offset_200.rst \
-	  --png doc/datasheet_offset.png --rst doc/datasheet_offset.rst --commit $$commit \
+	  --png doc/datasheet_offset.png --rst doc/datasheet_offset.rst --commit $$signed \
 	  --command "signoff run signoff/bohlin.toml"; \
 	python3 model/plot_records.py $(DATASHEET_RUNS).model_records/spec/model_records/tt \
 	  --rst doc/datasheet_model.rst --commit $$commit \
 	  --command "$(DATASHEET_SIM) model_records --corner tt"; \
-	python3 bench/datasheet/table.py build/signoff/bohlin doc/datasheet_table.rst --commit $$commit \
+	python3 bench/datasheet/table.py build/signoff/bohlin doc/datasheet_table.rst --commit $$signed \
 	  --command "signoff run signoff/bohlin.toml"

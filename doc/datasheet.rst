@@ -184,7 +184,8 @@ THD against amplitude and frequency and the long spectrum come from the Verilog-
 testbench fits the model at tt from the block benches, exactly as the ``model`` row does, and
 runs the filter on two model CDTAs with the bias cell and followers on transistors. At 100 kHz
 and 20 uA the model reads 0.7 dB better than the transistors (row ``thd``), and its f3db is
-within 1.2% of theirs at every corner (row ``model_f3db``). Note that THD rises with frequency
+within 1.2% of theirs at every corner (row ``model_f3db``), both from the sign-off run of the
+table above. Note that THD rises with frequency
 above 100 kHz, because the loop gain that cancels the quads' third harmonic falls, and it
 approaches the -40 dB of the ``thd`` row near full scale at 300 kHz and above. The amplitudes
 stop at the 20 uA full scale, the swing over which the model's cubic terms were fitted.

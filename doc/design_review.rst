@@ -147,13 +147,15 @@ plan, except where a bench is named.
        the transistors' f3db, with the residual magnitude error printed, and the model filter
        uses the kit's MIM units of the same size and count. Two equal poles fit the mirrors
        within 0.12 degrees of phase and 1.1% of magnitude.
-     - row ``model_f3db`` at every corner (``model`` bench), 0.58 to 1.14% low
+     - row ``model_f3db`` at every corner (``model`` bench), 0.58 to 1.14% low in
+       ``signoff run signoff/bohlin.toml`` of commit 0c09b89
    * - DR18
      - One cubic term of one sign on both outputs makes the model's THD 16 dB wrong.
      - model records wrong by 16 dB
      - The cubic term flips with its output and is fitted apart on xp and xn.
      - ``model`` bench, which prints ``model_thd_db`` (-52.7 / -51.7 / -52.4 dB) beside the
-       ``thd`` row's -52.0 / -51.2 / -51.6 dB; ``model_records`` bench of the datasheet
+       ``thd`` row's -52.0 / -51.2 / -51.6 dB (``signoff run`` of commit 0c09b89);
+       ``model_records`` bench of the datasheet
    * - DR19
      - The drawn core redraws the locked seeds, so a 40-seed row becomes a fresh draw of the
        true spread.

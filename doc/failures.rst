@@ -177,17 +177,20 @@ The model's f3db low by 2.4 to 3.9%
 
 The first form of the model had one pole, wg fitted to the phase of z to xp and z to xn from 0.5
 to 1.5 times f3db, no pin capacitance and an ideal reference. Its f3db was 2.8 / 2.4 / 3.9% low
-at tt / ss_cold / ff_hot (``model`` bench, extracted core), inside the 5% of ``model_f3db`` but
+at tt / ss_cold / ff_hot (``signoff sim signoff/bohlin.toml model`` on the working tree before
+commit 51f28fe, extracted core), inside the 5% of ``model_f3db`` but
 low at every corner, and the one-pole magnitude at f3db was 3.3 / 2.0 / 5.9% below the mirrors'.
 The mirrors' phase grows almost in proportion to frequency up to 4 MHz, as two cascaded mirror
 poles give, so the second attempt took two equal poles, which left 0.5 to 1.1% of magnitude
 error, and added the pins' capacitances (0.62 pF on z from the quad's gates and the differencer,
 0.05 pF on each output). The model then read 3.5 / 3.0 / 3.9% low, since the added capacitance
-slowed it. The transistor filter with an ideal source on vrq gave 1.895 MHz at tt against
-1.942 MHz with follower B, which showed the missing term: the quad's gates tie 0.41 pF of z to
+slowed it. The transistor filter with an ideal source on vrq (a scratch deck run through
+``signoff sim`` on the same tree, extracted core) gave 1.895 MHz at tt against 1.942 MHz with
+follower B, which showed the missing term: the quad's gates tie 0.41 pF of z to
 vrq, and follower B's output impedance moves vrq with the z signals. The third form splits the
 gate capacitance between ground and the reference, keeps the bias cell and followers on
-transistors in the model filter, and adds the differencer's pole. It reads 0.81 / 0.58 / 1.14% low.
+transistors in the model filter, and adds the differencer's pole. It reads 0.81 / 0.58 / 1.14% low
+(``signoff run signoff/bohlin.toml`` of commit 0c09b89).
 
 The model's false operating point
 ---------------------------------

@@ -61,9 +61,9 @@ def main():
         print(f"records: {error}", file=sys.stderr)
         return 1
 
-    thd = np.array([row[2] for row in rows])
-    print(f"worst_thd_db = {thd.max():.6g}")
-    print(f"thd_100k_20u_db = {rows[FREQUENCIES.index(100e3) * len(AMPLITUDES) + AMPLITUDES.index(20e-6)][2]:.6g}")
+    thd = {(frequency, peak): value for frequency, peak, value in rows}
+    print(f"worst_thd_db = {max(thd.values()):.6g}")
+    print(f"thd_100k_20u_db = {thd[(100e3, 20e-6)]:.6g}")
     print(f"spectrum_hd2_dbc = {relative[2 * SPECTRUM_PERIODS]:.6g}")
     print(f"spectrum_hd3_dbc = {relative[3 * SPECTRUM_PERIODS]:.6g}")
     return 0
