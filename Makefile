@@ -91,7 +91,7 @@ offset200: netlist layout model
 	python3 bench/offset_spread.py build/signoff/bohlin.sim.offset/spec/offset doc/offset_200.rst --corner tt \
 	  --command "$(OFFSET200)" --commit $$(git rev-parse --short HEAD)
 
-# crossings of the specification's ranges and the quad headroom there, outside CI
+# crossings of the specification's ranges and the filter's headroom there, outside CI
 .PHONY: crossings
 crossings: netlist model
 	@mkdir -p build/crossings
@@ -103,8 +103,8 @@ crossings: netlist model
 	  bench/crossings.toml); \
 	test -n "$$corners" || { echo "crossings: bench/crossings.toml has no corner"; exit 1; }; \
 	for corner in $$corners; do \
-	  bench/block/sim.sh build/crossings/quad_iv.$$corner quad_iv $$corner \
-	    || { failed=1; echo "crossings: quad_iv at $$corner failed"; }; \
+	  bench/block/sim.sh build/crossings/headroom.$$corner headroom $$corner \
+	    || { failed=1; echo "crossings: headroom at $$corner failed"; }; \
 	done; \
 	tail -n 1 build/crossings/signoff.log | grep -q '^SIGNOFF \(PASS\|PARTIAL\)' \
 	  || { failed=1; echo "crossings: signoff did not pass, see doc/crossings.rst and build/crossings/signoff.log"; }; \

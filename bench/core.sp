@@ -6,7 +6,7 @@
 vdd vdd 0 {vdd}
 ibias vdd vbn 10u
 rbias vdd vbn 10meg
-xbias vbn vbnc vbp vbpc vbnm vbpm vcg vdd 0 bias
+xbias vbn vbnc vbp vbpc vbnm vbpm vbpx vcg vcg2 vdd 0 bias
 
 * reference gate held, z driven through a source resistance
 vrq inm 0 1.1
@@ -14,7 +14,7 @@ vz zsource 0 1.1 ac 1
 rz zsource inp 10k
 
 xquad inp inm da db vbp vdd 0 quad
-xmirrors da db xp xn vbnm vbpm vdd 0 mirrors
+xmirrors da db xp xn vbnm vbpm vbnm vbpx vdd 0 mirrors
 
 * outputs held at their levels in the filter, current read out of each
 vxp xp 0 1.7

@@ -4,7 +4,7 @@
 vdd vdd 0 {vdd}
 ibias vdd vbn 10u
 rbias vdd vbn 10meg
-xbias vbn vbnc vbp vbpc vbnm vbpm vcg vdd 0 bias
+xbias vbn vbnc vbp vbpc vbnm vbpm vbpx vcg vcg2 vdd 0 bias
 
 * sense differencer at 20 uA on each input, with ammeters at the pins
 vsense sense 0 5
@@ -19,7 +19,7 @@ xsense p1 n1 z1 vbn vbnc vbp vbpc vcg vdd 0 differencer_sense
 ilp sense lp dc 0 ac 0
 vpin2 lp p2 0
 vz2 z2 0 1.1 ac 0
-xloop p2 open2 z2 vbn vbnc vbp vbpc vcg vdd 0 differencer_loop
+xloop p2 open2 z2 vbn vbnc vbp vbpc vcg2 vdd 0 differencer_loop
 
 .control
 set num_threads=1

@@ -5,11 +5,12 @@
 .subckt bohlin inp inn iout vret vrefin ibias vdd vss
 
 * bias from the one bench current; ibias is the nfet source gate line
-xbias ibias vbnc vbp vbpc vbnm vbpm vcg vdd vss bias
+xbias ibias vbnc vbp vbpc vbnm vbpm vbpx vcg vcg2 vdd vss bias
 
 * two CDTAs; both feedback outputs return to z1
-xcdta1 inp inn z1 xp1 z1 vrq ibias vbnc vbp vbpc vbnm vbpm vcg vdd vss cdta_sense
-xcdta2 xp1 open2 z2 iout z1 vrq ibias vbnc vbp vbpc vbnm vbpm vcg vdd vss cdta_loop
+* CDTA1's xp half runs on vbpx and CDTA2's input on vcg2, the two lines set for the xp1 node
+xcdta1 inp inn z1 xp1 z1 vrq ibias vbnc vbp vbpc vbnm vbpm vbnm vbpx vcg vdd vss cdta_sense
+xcdta2 xp1 open2 z2 iout z1 vrq ibias vbnc vbp vbpc vbnm vbpm vbnm vbpm vcg2 vdd vss cdta_loop
 
 * integrating capacitors, two 35 um units on z1 and seven on z2
 * C1/C2 = 2/7 sits below 1/2 so that the mirrors' excess phase lifts Q back to about 0.7

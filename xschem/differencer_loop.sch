@@ -102,9 +102,9 @@ N -20 440 -50 440 {lab=vcg}
 C {lab_pin.sym} -50 440 2 0 {name=l8_g lab=vcg}
 N 20 410 20 390 {lab=p}
 C {lab_pin.sym} 20 390 3 0 {name=l8_s lab=p}
-N 20 440 60 440 {lab=vdd}
-C {lab_pin.sym} 60 440 0 0 {name=l8_b lab=vdd}
-T {p input from xp1, body at vdd as in the sense cell} 70 480 0 0 0.2 0.2 {layer=8}
+N 20 440 60 440 {lab=p}
+C {lab_pin.sym} 60 440 0 0 {name=l8_b lab=p}
+T {p input from xp1, in its own well at its source so that xp1 sits low enough for CDTA1's xp cascode} 70 480 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 440 0 0 {name=MP6 W=160 L=1 nf=2 mult=1 ad=23.2 as=46.4 pd=160.58 ps=321.16 nrd=0.0018125 nrs=0.0018125 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 440 470 440 490 {lab=mirror}
 C {lab_pin.sym} 440 490 1 0 {name=l9_d lab=mirror}
@@ -112,8 +112,8 @@ N 400 440 370 440 {lab=vcg}
 C {lab_pin.sym} 370 440 2 0 {name=l9_g lab=vcg}
 N 440 410 440 390 {lab=n}
 C {lab_pin.sym} 440 390 3 0 {name=l9_s lab=n}
-N 440 440 480 440 {lab=vdd}
-C {lab_pin.sym} 480 440 0 0 {name=l9_b lab=vdd}
+N 440 440 480 440 {lab=n}
+C {lab_pin.sym} 480 440 0 0 {name=l9_b lab=n}
 T {open n input, matched to MP5} 490 480 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/res_high_po.sym} 840 440 0 0 {name=R1 W=10 L=100 model=res_high_po spiceprefix=X mult=1}
 N 840 410 840 390 {lab=sourcein}

@@ -14,7 +14,7 @@ C {iopin.sym} 600 -180 0 0 {name=p6 lab=vbp}
 C {iopin.sym} 720 -180 0 0 {name=p7 lab=vbpc}
 C {iopin.sym} 840 -180 0 0 {name=p8 lab=vdd}
 C {iopin.sym} 960 -180 0 0 {name=p9 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MN1 W=80 L=2 nf=4 mult=1 ad=11.6 as=17.4 pd=81.16 ps=121.74 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MN1 W=80 L=2 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 20 -30 20 -50 {lab=fold1}
 C {lab_pin.sym} 20 -50 3 0 {name=l0_d lab=fold1}
 N -20 0 -50 0 {lab=vbn}
@@ -23,8 +23,8 @@ N 20 30 20 50 {lab=vss}
 C {lab_pin.sym} 20 50 1 0 {name=l0_s lab=vss}
 N 20 0 60 0 {lab=vss}
 C {lab_pin.sym} 60 0 0 0 {name=l0_b lab=vss}
-T {80 uA at unit density, equal to the tail so no branch starves at full steering} 70 40 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 0 0 0 {name=MN2 W=80 L=2 nf=4 mult=1 ad=11.6 as=17.4 pd=81.16 ps=121.74 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {80 uA at unit density, equal to the tail so no branch starves at full steering; 10 um fingers like its reference} 70 40 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 0 0 0 {name=MN2 W=80 L=2 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 440 -30 440 -50 {lab=fold2}
 C {lab_pin.sym} 440 -50 3 0 {name=l1_d lab=fold2}
 N 400 0 370 0 {lab=vbn}
@@ -54,7 +54,7 @@ C {lab_pin.sym} 1280 50 1 0 {name=l3_s lab=fold2}
 N 1280 0 1320 0 {lab=vss}
 C {lab_pin.sym} 1320 0 0 0 {name=l3_b lab=vss}
 T {matches MN3} 1330 40 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 220 0 0 {name=MP0 W=160 L=2 nf=8 mult=1 ad=23.2 as=29 pd=162.32 ps=202.9 nrd=0.0018125 nrs=0.0018125 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 220 0 0 {name=MP0 W=160 L=2 nf=32 mult=1 ad=23.2 as=24.65 pd=169.28 ps=179.86 nrd=0.0018125 nrs=0.0018125 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 20 250 20 270 {lab=tail}
 C {lab_pin.sym} 20 270 1 0 {name=l4_d lab=tail}
 N -20 220 -50 220 {lab=vbp}
@@ -63,7 +63,7 @@ N 20 190 20 170 {lab=vdd}
 C {lab_pin.sym} 20 170 3 0 {name=l4_s lab=vdd}
 N 20 220 60 220 {lab=vdd}
 C {lab_pin.sym} 60 220 0 0 {name=l4_b lab=vdd}
-T {80 uA tail at unit density, so the output can sink and source 40 uA and more} 70 260 0 0 0.2 0.2 {layer=8}
+T {80 uA tail at unit density, so the output can sink and source 40 uA and more; 5 um fingers like its reference} 70 260 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 220 0 0 {name=MP1 W=400 L=1 nf=8 mult=1 ad=58 as=72.5 pd=402.32 ps=502.9 nrd=0.000725 nrs=0.000725 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 440 250 440 270 {lab=fold1}
 C {lab_pin.sym} 440 270 1 0 {name=l5_d lab=fold1}

@@ -11,8 +11,10 @@ C {iopin.sym} 240 -180 0 0 {name=p3 lab=xp}
 C {iopin.sym} 360 -180 0 0 {name=p4 lab=xn}
 C {iopin.sym} 480 -180 0 0 {name=p5 lab=vbnm}
 C {iopin.sym} 600 -180 0 0 {name=p6 lab=vbpm}
-C {iopin.sym} 720 -180 0 0 {name=p7 lab=vdd}
-C {iopin.sym} 840 -180 0 0 {name=p8 lab=vss}
+C {iopin.sym} 720 -180 0 0 {name=p7 lab=vbnx}
+C {iopin.sym} 840 -180 0 0 {name=p8 lab=vbpx}
+C {iopin.sym} 960 -180 0 0 {name=p9 lab=vdd}
+C {iopin.sym} 1080 -180 0 0 {name=p10 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MDA W=34 L=8.5 nf=1 mult=1 ad=9.86 as=9.86 pd=68.58 ps=68.58 nrd=0.00852941 nrs=0.00852941 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 20 -30 20 -50 {lab=nda}
 C {lab_pin.sym} 20 -50 3 0 {name=l0_d lab=nda}
@@ -66,13 +68,13 @@ T {da copy sinking at xp, matches MDA} 70 260 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 220 0 0 {name=MSAC W=60 L=2 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 nrd=0.00483333 nrs=0.00483333 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 440 190 440 170 {lab=xp}
 C {lab_pin.sym} 440 170 3 0 {name=l5_d lab=xp}
-N 400 220 370 220 {lab=vbnm}
-C {lab_pin.sym} 370 220 2 0 {name=l5_g lab=vbnm}
+N 400 220 370 220 {lab=vbnx}
+C {lab_pin.sym} 370 220 2 0 {name=l5_g lab=vbnx}
 N 440 250 440 270 {lab=nsa}
 C {lab_pin.sym} 440 270 1 0 {name=l5_s lab=nsa}
 N 440 220 480 220 {lab=vss}
 C {lab_pin.sym} 480 220 0 0 {name=l5_b lab=vss}
-T {cascode, matches MDAC} 490 260 0 0 0.2 0.2 {layer=8}
+T {cascode, matches MDAC; its gate has a pin of its own, vbnx, so that CDTA2 can blank its xp copy} 490 260 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 220 0 0 {name=MFB W=34 L=8.5 nf=1 mult=1 ad=9.86 as=9.86 pd=68.58 ps=68.58 nrd=0.00852941 nrs=0.00852941 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 860 190 860 170 {lab=nfb}
 C {lab_pin.sym} 860 170 3 0 {name=l6_d lab=nfb}
@@ -133,7 +135,7 @@ C {lab_pin.sym} 1280 490 1 0 {name=l11_s lab=nfa}
 N 1280 440 1320 440 {lab=vss}
 C {lab_pin.sym} 1320 440 0 0 {name=l11_b lab=vss}
 T {cascode, matches MDAC} 1330 480 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 660 0 0 {name=MPFB W=17 L=8.5 nf=1 mult=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 nrd=0.0170588 nrs=0.0170588 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 660 0 0 {name=MPFB W=25.5 L=8.5 nf=1 mult=1 ad=7.395 as=7.395 pd=51.58 ps=51.58 nrd=0.0113725 nrs=0.0113725 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 20 690 20 710 {lab=pfb}
 C {lab_pin.sym} 20 710 1 0 {name=l12_d lab=pfb}
 N -20 660 -50 660 {lab=fb}
@@ -142,18 +144,18 @@ N 20 630 20 610 {lab=vdd}
 C {lab_pin.sym} 20 610 3 0 {name=l12_s lab=vdd}
 N 20 660 60 660 {lab=vdd}
 C {lab_pin.sym} 60 660 0 0 {name=l12_b lab=vdd}
-T {flip diode at gm/Id 2, Vdsat 0.74 V in the room below vdd; 145 um2 for offset, its pole in the flipped path taken up in C1/C2 with the nfets} 70 700 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 660 0 0 {name=MPFBC W=50 L=2 nf=1 mult=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {flip diode at W/L 3, Vdsat 0.6 to 0.9 V at rest, which leaves the xp cascode room above xp1; offset goes with L alone at a fixed current, so the width costs none, and its slower pole is taken up in C1/C2} 70 700 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 660 0 0 {name=MPFBC W=100 L=2 nf=1 mult=1 ad=29 as=29 pd=200.58 ps=200.58 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 440 690 440 710 {lab=fb}
 C {lab_pin.sym} 440 710 1 0 {name=l13_d lab=fb}
-N 400 660 370 660 {lab=vbpm}
-C {lab_pin.sym} 370 660 2 0 {name=l13_g lab=vbpm}
+N 400 660 370 660 {lab=vbpx}
+C {lab_pin.sym} 370 660 2 0 {name=l13_g lab=vbpx}
 N 440 630 440 610 {lab=pfb}
 C {lab_pin.sym} 440 610 3 0 {name=l13_s lab=pfb}
 N 440 660 480 660 {lab=pfb}
 C {lab_pin.sym} 480 660 0 0 {name=l13_b lab=pfb}
-T {low Vdsat, own well at its source so vbpm leaves the bottom room} 490 700 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 660 0 0 {name=MPXB W=17 L=8.5 nf=1 mult=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 nrd=0.0170588 nrs=0.0170588 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {wide for low Vdsat, own well at its source so vbpx leaves the bottom room; on vbpx with MPXBC so that MPFB and MPXB see one Vds} 490 700 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 660 0 0 {name=MPXB W=25.5 L=8.5 nf=1 mult=1 ad=7.395 as=7.395 pd=51.58 ps=51.58 nrd=0.0113725 nrs=0.0113725 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 860 690 860 710 {lab=pxb}
 C {lab_pin.sym} 860 710 1 0 {name=l14_d lab=pxb}
 N 820 660 790 660 {lab=fb}
@@ -163,17 +165,17 @@ C {lab_pin.sym} 860 610 3 0 {name=l14_s lab=vdd}
 N 860 660 900 660 {lab=vdd}
 C {lab_pin.sym} 900 660 0 0 {name=l14_b lab=vdd}
 T {flipped db copy sourcing into xp, matches MPFB} 910 700 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 660 0 0 {name=MPXBC W=50 L=2 nf=1 mult=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 660 0 0 {name=MPXBC W=100 L=2 nf=1 mult=1 ad=29 as=29 pd=200.58 ps=200.58 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 1280 690 1280 710 {lab=xp}
 C {lab_pin.sym} 1280 710 1 0 {name=l15_d lab=xp}
-N 1240 660 1210 660 {lab=vbpm}
-C {lab_pin.sym} 1210 660 2 0 {name=l15_g lab=vbpm}
+N 1240 660 1210 660 {lab=vbpx}
+C {lab_pin.sym} 1210 660 2 0 {name=l15_g lab=vbpx}
 N 1280 630 1280 610 {lab=pxb}
 C {lab_pin.sym} 1280 610 3 0 {name=l15_s lab=pxb}
 N 1280 660 1320 660 {lab=pxb}
 C {lab_pin.sym} 1320 660 0 0 {name=l15_b lab=pxb}
-T {cascode, matches MPFBC} 1330 700 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 880 0 0 {name=MPFA W=17 L=8.5 nf=1 mult=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 nrd=0.0170588 nrs=0.0170588 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {cascode, matches MPFBC; on vbpx, set for xp1 in CDTA1 and for blanking in CDTA2} 1330 700 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 880 0 0 {name=MPFA W=25.5 L=8.5 nf=1 mult=1 ad=7.395 as=7.395 pd=51.58 ps=51.58 nrd=0.0113725 nrs=0.0113725 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 20 910 20 930 {lab=pfa}
 C {lab_pin.sym} 20 930 1 0 {name=l16_d lab=pfa}
 N -20 880 -50 880 {lab=fa}
@@ -183,7 +185,7 @@ C {lab_pin.sym} 20 830 3 0 {name=l16_s lab=vdd}
 N 20 880 60 880 {lab=vdd}
 C {lab_pin.sym} 60 880 0 0 {name=l16_b lab=vdd}
 T {xn flip diode, matches MPFB} 70 920 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 880 0 0 {name=MPFAC W=50 L=2 nf=1 mult=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 880 0 0 {name=MPFAC W=100 L=2 nf=1 mult=1 ad=29 as=29 pd=200.58 ps=200.58 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 440 910 440 930 {lab=fa}
 C {lab_pin.sym} 440 930 1 0 {name=l17_d lab=fa}
 N 400 880 370 880 {lab=vbpm}
@@ -192,8 +194,8 @@ N 440 850 440 830 {lab=pfa}
 C {lab_pin.sym} 440 830 3 0 {name=l17_s lab=pfa}
 N 440 880 480 880 {lab=pfa}
 C {lab_pin.sym} 480 880 0 0 {name=l17_b lab=pfa}
-T {cascode, matches MPFBC} 490 920 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 880 0 0 {name=MPXA W=17 L=8.5 nf=1 mult=1 ad=4.93 as=4.93 pd=34.58 ps=34.58 nrd=0.0170588 nrs=0.0170588 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {cascode of the xn flip diode on vbpm, matches MPFBC} 490 920 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 880 0 0 {name=MPXA W=25.5 L=8.5 nf=1 mult=1 ad=7.395 as=7.395 pd=51.58 ps=51.58 nrd=0.0113725 nrs=0.0113725 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 860 910 860 930 {lab=pxa}
 C {lab_pin.sym} 860 930 1 0 {name=l18_d lab=pxa}
 N 820 880 790 880 {lab=fa}
@@ -203,7 +205,7 @@ C {lab_pin.sym} 860 830 3 0 {name=l18_s lab=vdd}
 N 860 880 900 880 {lab=vdd}
 C {lab_pin.sym} 900 880 0 0 {name=l18_b lab=vdd}
 T {flipped da copy sourcing into xn, matches MPFB} 910 920 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 880 0 0 {name=MPXAC W=50 L=2 nf=1 mult=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 880 0 0 {name=MPXAC W=100 L=2 nf=1 mult=1 ad=29 as=29 pd=200.58 ps=200.58 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 1280 910 1280 930 {lab=xn}
 C {lab_pin.sym} 1280 930 1 0 {name=l19_d lab=xn}
 N 1240 880 1210 880 {lab=vbpm}

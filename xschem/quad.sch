@@ -12,7 +12,7 @@ C {iopin.sym} 360 -180 0 0 {name=p4 lab=db}
 C {iopin.sym} 480 -180 0 0 {name=p5 lab=vbp}
 C {iopin.sym} 600 -180 0 0 {name=p6 lab=vdd}
 C {iopin.sym} 720 -180 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MTA W=50 L=2 nf=1 mult=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MTA W=50 L=2 nf=10 mult=1 ad=7.25 as=8.7 pd=52.9 ps=63.48 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 20 30 20 50 {lab=sa}
 C {lab_pin.sym} 20 50 1 0 {name=l0_d lab=sa}
 N -20 0 -50 0 {lab=vbp}
@@ -21,8 +21,8 @@ N 20 -30 20 -50 {lab=vdd}
 C {lab_pin.sym} 20 -50 3 0 {name=l0_s lab=vdd}
 N 20 0 60 0 {lab=vdd}
 C {lab_pin.sym} 60 0 0 0 {name=l0_b lab=vdd}
-T {25 uA at 0.5 uA/um, the tail current that sets gm} 70 40 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 0 0 0 {name=MTB W=50 L=2 nf=1 mult=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {25 uA at 0.5 uA/um, the tail current that sets gm; ten 5 um fingers like its reference in the bias cell} 70 40 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 0 0 0 {name=MTB W=50 L=2 nf=10 mult=1 ad=7.25 as=8.7 pd=52.9 ps=63.48 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 440 30 440 50 {lab=sb}
 C {lab_pin.sym} 440 50 1 0 {name=l1_d lab=sb}
 N 400 0 370 0 {lab=vbp}

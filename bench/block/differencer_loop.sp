@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 vcell vdd vddcell 0
 ibias vdd vbn 10u
 rbias vdd vbn 10meg
-xbias vbn vbnc vbp vbpc vbnm vbpm vcg vdd 0 bias
+xbias vbn vbnc vbp vbpc vbnm vbpm vbpx vcg vcg2 vdd 0 bias
 
 * Feed p like a sense input and leave n open, as in the filter
 vsense sense 0 5
@@ -18,7 +18,7 @@ vpin sp p 0
 
 * Hold z and read Iz out of the pin
 vz z 0 {vzhold}
-xdut p n z vbn vbnc vbp vbpc vcg vddcell 0 differencer_loop
+xdut p n z vbn vbnc vbp vbpc vcg2 vddcell 0 differencer_loop
 
 .control
 set num_threads=1

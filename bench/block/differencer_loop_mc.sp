@@ -4,7 +4,7 @@
 vdd vdd 0 {vdd}
 ibias vdd vbn 10u
 rbias vdd vbn 10meg
-xbias vbn vbnc vbp vbpc vbnm vbpm vcg vdd 0 bias
+xbias vbn vbnc vbp vbpc vbnm vbpm vbpx vcg vcg2 vdd 0 bias
 
 * Feed p like a sense input and leave n open
 vsense sense 0 5
@@ -15,7 +15,7 @@ vpin sp p 0
 
 * Hold z at the centre of its window
 vz z 0 1.1
-xdut p n z vbn vbnc vbp vbpc vcg vdd 0 differencer_loop
+xdut p n z vbn vbnc vbp vbpc vcg2 vdd 0 differencer_loop
 
 .control
 set num_threads=1

@@ -1,14 +1,14 @@
 * Quad and mirrors AC testbench
 
 .param vref=1.1
-.param vxphold=1.7
+.param vxphold=2.1
 .param vxnhold=1.1
 
 * Power the cells and bias them from 10 uA
 vdd vdd 0 {vdd}
 ibias vdd vbn 10u
 rbias vdd vbn 10meg
-xbias vbn vbnc vbp vbpc vbnm vbpm vcg vdd 0 bias
+xbias vbn vbnc vbp vbpc vbnm vbpm vbpx vcg vcg2 vdd 0 bias
 
 * Drive the reference gate, and z through its source resistance
 vrq inm 0 {vref}
@@ -16,7 +16,7 @@ vz zsource 0 {vref} ac 1
 rz zsource inp 10k
 
 xquad inp inm da db vbp vdd 0 quad
-xmirrors da db xp xn vbnm vbpm vdd 0 mirrors
+xmirrors da db xp xn vbnm vbpm vbnm vbpx vdd 0 mirrors
 
 * Hold the outputs at their filter levels and read each pin's current
 vxp xp 0 {vxphold} ac 0

@@ -1,7 +1,7 @@
 * Quad and mirrors I-V testbench
 
 .param vref=1.1
-.param vxphold=1.7
+.param vxphold=2.1
 .param vxnhold=1.1
 
 * Power the cells through ammeters and bias them from 10 uA
@@ -10,7 +10,7 @@ vquadsupply vdd vddquad 0
 vmirrorsupply vdd vddmirrors 0
 ibias vdd vbn 10u
 rbias vdd vbn 10meg
-xbias vbn vbnc vbp vbpc vbnm vbpm vcg vdd 0 bias
+xbias vbn vbnc vbp vbpc vbnm vbpm vbpx vcg vcg2 vdd 0 bias
 
 * Drive the reference gate, and z through its source resistance
 vrq inm 0 {vref}
@@ -18,7 +18,7 @@ vz zsource 0 {vref}
 rz zsource inp 10k
 
 xquad inp inm da db vbp vddquad 0 quad
-xmirrors da db xp xn vbnm vbpm vddmirrors 0 mirrors
+xmirrors da db xp xn vbnm vbpm vbnm vbpx vddmirrors 0 mirrors
 
 * Hold the outputs at their filter levels and read each pin's current
 vxp xp 0 {vxphold}
@@ -28,21 +28,6 @@ vxn xn 0 {vxnhold}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-let vref = 1.1
-let swing = 0.2
-let level = vref - swing
-set vzlow = $&level
-let level = vref + swing
-set vzhigh = $&level
-let level = vref - swing
-set vxplow = $&level
-let level = vref + swing
-set vxphigh = $&level
-set vxnlow = 0.85
-set vxphold = 1.75
-set vref = $&vref
-set worst = 10
-
 * Read the supply currents and nodes at rest
 op
 let iquad = i(vquadsupply)
@@ -101,67 +86,5 @@ let hd3_02 = 20 * log10(g3fit * 0.04 / (4 * gmfit))
 let hd3_024 = 20 * log10(g3fit * 0.0576 / (4 * gmfit))
 print gmfit g3fit hd3_02 hd3_024
 
-* Print Vds - Vdsat at full swing: z low and high, xn down to 0.85 V, xp at the CDTA1 and CDTA2 levels
-foreach state 1 2 3 4
-  if ( $state = 1 )
-    alter vz dc = $vzlow
-    alter vxn dc = $vxnlow
-    alter vxp dc = $vxphold
-  end
-  if ( $state = 2 )
-    alter vz dc = $vzhigh
-    alter vxn dc = $vzhigh
-    alter vxp dc = $vxphold
-  end
-  if ( $state = 3 )
-    alter vz dc = $vzlow
-    alter vxn dc = $vref
-    alter vxp dc = $vxplow
-  end
-  if ( $state = 4 )
-    alter vz dc = $vzhigh
-    alter vxp dc = $vxphigh
-  end
-  op
-  let inp_v = v(inp)
-  let xn_v = v(xn)
-  let xp_v = v(xp)
-  let da_v = v(da)
-  let db_v = v(db)
-  let ixp = i(vxp)
-  let ixn = i(vxn)
-  echo "inp_v_$state = $&inp_v"
-  echo "xn_v_$state = $&xn_v"
-  echo "xp_v_$state = $&xp_v"
-  echo "da_v_$state = $&da_v"
-  echo "db_v_$state = $&db_v"
-  echo "ixp_$state = $&ixp"
-  echo "ixn_$state = $&ixn"
-  foreach dev mta mtb moa mia mob mib
-    let margin = @m.xquad.x{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xquad.x{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-    echo "margin_{$dev}_$state = $&margin"
-    if ( margin < $worst )
-      set worst = $&margin
-    end
-  end
-  foreach dev mda mdac mdb mdbc msa msac mfb mfbc msb msbc mfa mfac
-    let margin = @m.xmirrors.x{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xmirrors.x{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-    echo "margin_{$dev}_$state = $&margin"
-    if ( margin < $worst )
-      set worst = $&margin
-    end
-  end
-  foreach dev mpfb mpfbc mpxb mpxbc mpfa mpfac mpxa mpxac
-    let margin = @m.xmirrors.x{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xmirrors.x{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-    echo "margin_{$dev}_$state = $&margin"
-    if ( margin < $worst )
-      set worst = $&margin
-    end
-  end
-end
-echo "worst_margin = $worst"
-if ( $worst < 0.1 )
-  echo "warning: a device is within 100 mV of saturation"
-end
 .endc
 .end
