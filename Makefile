@@ -91,24 +91,28 @@ offset200: netlist layout model
 	python3 bench/offset_spread.py build/signoff/bohlin.sim.offset/spec/offset doc/offset_200.rst --corner tt \
 	  --command "$(OFFSET200)" --commit $$(git rev-parse --short HEAD)
 
-# crossings of the specification's ranges and the filter's headroom there, outside CI
+# crossings of the specification's ranges, outside CI
 .PHONY: crossings
 crossings: netlist model
 	@mkdir -p build/crossings
 	signoff run bench/crossings.toml --only spec 2>&1 | tee build/crossings/signoff.log
 	python3 bench/crossings_table.py --commit $$(git rev-parse --short HEAD) \
 	  build/signoff/crossings/spec/values.csv doc/crossings.rst
-	@failed=0; \
-	corners=$$(awk '/^\[\[/ { corner = ($$0 == "[[corner]]") } corner && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' \
-	  bench/crossings.toml); \
-	test -n "$$corners" || { echo "crossings: bench/crossings.toml has no corner"; exit 1; }; \
-	for corner in $$corners; do \
-	  bench/block/sim.sh build/crossings/headroom.$$corner headroom $$corner \
-	    || { failed=1; echo "crossings: headroom at $$corner failed"; }; \
-	done; \
-	tail -n 1 build/crossings/signoff.log | grep -q '^SIGNOFF \(PASS\|PARTIAL\)' \
-	  || { failed=1; echo "crossings: signoff did not pass, see doc/crossings.rst and build/crossings/signoff.log"; }; \
-	exit $$failed
+	@tail -n 1 build/crossings/signoff.log | grep -q '^SIGNOFF \(PASS\|PARTIAL\)' \
+	  || { echo "crossings: signoff did not pass, see doc/crossings.rst and build/crossings/signoff.log"; exit 1; }
+
+# headroom of every saturated device at the locked corners and the crossings, outside CI
+HEADROOM_CORNERS := tt ss_cold ff_hot $(shell sed -n 's/^name = "\(.*\)"/\1/p' bench/crossings.toml)
+
+.PHONY: headroom
+headroom: netlist
+	@rm -rf build/headroom; mkdir -p build/headroom
+	@failed=0; for corner in $(HEADROOM_CORNERS); do \
+	  bench/block/sim.sh build/headroom/$$corner headroom $$corner > /dev/null \
+	    || { failed=1; echo "headroom: the bench failed at $$corner, see build/headroom/$$corner.log"; }; \
+	done; test $$failed -eq 0
+	python3 bench/block/headroom_table.py build/headroom doc/headroom.rst \
+	  --corners $$(echo $(HEADROOM_CORNERS) | tr ' ' ,) --command "make headroom" --commit $$($(RUN_COMMIT))
 
 clean:
 	rm -rf build

@@ -199,3 +199,30 @@ With the followers on transistors, the model filter's DC solution went through g
 landed with z1 1.2 V below vrq, where gm Vz - g3 Vz^3 folds back to zero, and the transient then
 stopped with a time step too small. The cubic now takes Vz bounded softly at 0.6 of its fold, so
 the output current rises with Vz everywhere and the operating point is unique.
+
+xp1 above the reach of its source cascode
+-----------------------------------------
+
+With CDTA2's input pfets in wells at vdd, xp1 sat at 1.67 to 2.22 V and CDTA1's xp source
+cascode MPXBC kept -158 mV over Vdsat at ss_cold and -347 mV at slow, 125 C, 3.0 V (headroom
+bench, commit c6e2a2e). Four attempts were run on the headroom bench at the three corners and
+nine crossings, on the schematic:
+
+1. The input pfets' wells tied to their sources alone lowered xp1 by about 0.3 V. MPXBC still
+   kept -84 mV at slow, 125 C, 3.0 V, and the input pfet MP5 fell to -94 mV at +20 uA at fast,
+   125 C, 3.0 V, where z2 reaches 1.32 V.
+2. The pfet flip bottoms widened from W = 17 to 25.5 at L = 8.5 lowered their Vdsat by about
+   0.15 V, but with vbpm unchanged the room went to the bottoms and the diode-side cascodes fell
+   to -96 mV at fast, 125 C, 3.0 V. Widening vbpm's diode from W = 2 to 3 and to 3.5 moved it the
+   other way, to 45 and -32 mV in the bottoms at fast, -40 C, 3.6 V.
+3. A common-gate line for CDTA2 of its own, a pfet diode referred to vdd, put xp1 at a level
+   that tracks the flip stack over every corner. With MPXBC still on vbpm the window for xp1 was
+   too narrow at 3.0 V and 125 C: either MPXBC (-85 to -135 mV) or MP5 (23 mV) fell short.
+4. MPXBC and its diode-side partner MPFBC on a line of their own (vbpx), set closer to vdd
+   because CDTA1's flip bottoms carry no full-scale current at DC, together with the four pfet
+   cascodes widened from W = 50 to 100 and the vbnm step raised from 33 to 36 kOhm, left every
+   device 111 mV or more at every corner and crossing.
+
+Keeping MPFBC on the same line as MPXBC matters: a copy whose Vds differs from its diode's by
+0.1 V moves the output by about 30 nA through the flip pair's 0.3 uS output conductance, which
+is most of the 50 nA that row ``offset_nominal`` allows.
