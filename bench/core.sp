@@ -1,4 +1,4 @@
-* Bohlin core: excess phase of one quad and its mirrors
+* Bohlin core: gm, excess phase and xp-xn lag of one quad and its mirrors
 
 .include $ROOT/build/netlist/bias.spice
 
@@ -16,8 +16,8 @@ rz zsource inp 10k
 xquad inp inm da db vbp vdd 0 quad
 xmirrors da db xp xn vbnm vbpm vbnm vbpx vdd 0 mirrors
 
-* outputs held at their levels in the filter, current read out of each
-vxp xp 0 1.7
+* outputs held at their levels in the filter (xp at CDTA1's xp1), current read out of each
+vxp xp 0 2.1
 vxn xn 0 1.1
 
 .control
@@ -42,8 +42,9 @@ meas ac phasexn_2m find phasexn at=2meg
 let excess_xp_deg = phasexp_dc - phasexp_2m
 let excess_xn_deg = phasexn_dc - phasexn_2m
 let excess_deg = max(excess_xp_deg, excess_xn_deg)
+let lag_diff_deg = abs(excess_xp_deg - excess_xn_deg)
 let gm_us = 1e6 * gm
-print gm_us excess_xp_deg excess_xn_deg excess_deg
+print gm_us excess_xp_deg excess_xn_deg excess_deg lag_diff_deg
 .endc
 
 .end

@@ -1,56 +1,85 @@
 # Dual-output cascode mirrors layout
 
-# Set device sizes (total width and length in um, fingers per device)
-set nbottom_w 34.0
+# Set finger sizes (um); fingers times nf in xschem/mirrors.toml give each device's W
+set nbottom_w 17.0
 set nbottom_l 8.5
-set nbottom_fingers 2
-set ncascode_w 60.0
+set ncascode_w 15.0
 set ncascode_l 2.0
-set ncascode_fingers 4
-set pbottom_w 17.0
-set pbottom_l 8.5
-set pbottom_fingers 2
-set pcascode_w 50.0
+set flip_w 12.75
+set flip_l 8.5
+set pcascode_w 12.5
 set pcascode_l 2.0
-set pcascode_fingers 4
+
+# Contact the diffusion over its middle half only, which halves the contacts' coupling to the
+# gates beside them, and put m1 on a contact column only from the end it leaves by.
+set diffcov 50
+
+# Name the nets of each device
+array set gate_net {
+    MDA da MDB db MSA da MSB db MFA da MFB db
+    MDAC vbnm MDBC vbnm MSAC vbnx MSBC vbnm MFAC vbnm MFBC vbnm
+    MPFA fa MPXA fa MPFB fb MPXB fb
+    MPFAC vbpm MPXAC vbpm MPFBC vbpx MPXBC vbpx
+}
+array set drain_net {
+    MDA nda MDB ndb MSA nsa MSB nsb MFA nfa MFB nfb
+    MDAC da MDBC db MSAC xp MSBC xn MFAC fa MFBC fb
+    MPFA pfa MPXA pxa MPFB pfb MPXB pxb
+    MPFAC fa MPXAC xn MPFBC fb MPXBC xp
+}
+array set source_net {
+    MDAC nda MDBC ndb MSAC nsa MSBC nsb MFAC nfa MFBC nfb
+    MPFAC pfa MPXAC pxa MPFBC pfb MPXBC pxb
+}
+
+# The cell is a mirror image about the nfet bottom row. Every net of the da side (da, nda, nfa,
+# fa, pfa, pxa, xn) is drawn below the row, and its partner on the db side the same distance
+# above it, so that each pair has mirror-image tracks of equal length and no riser crosses its
+# partner's track. xn is the da side's output because MSB sinks it from below the row.
+set halves {lower upper}
+array set sign {lower -1 upper 1}
+
+# Placement lists, left to right; every row ends in dummies. Each bottom finger is an island of
+# its own, so that a device's two fingers can sit apart and still see the same diffusion.
+set nbottom_row {
+    dummy MSA MFB MDA MDB MFA MSB MSB MFA MDB MDA MFB MSA dummy
+} ;# every device's two fingers mirrored about the centre, so all six share one centroid
+array set flip_row {
+    lower {dummy MPXA MPFA MPFA MPXA dummy}
+    upper {dummy MPXB MPFB MPFB MPXB dummy}
+} ;# diode and copy of each flip pair in ABBA, so the two share one centroid
+array set ncascode_row {
+    lower {dummy MFAC MDAC MSBC dummy}
+    upper {dummy MFBC MDBC MSAC dummy}
+} ;# islands of four at the diffusion gap with a dummy island at each end, since a dummy on a source column would load that node
+array set pcascode_row {
+    lower {MPFAC MPXAC}
+    upper {MPFBC MPXBC}
+} ;# a well each, tied to its source, with a dummy on each end source column; fa's cascode on fa's side
+
+# Set the x of each pfet cascode well (um)
+set pcascode_x {-16.0 16.0}
+
+# Order the tracks from the row outwards
+array set inner_tracks {lower {da nda nfa nsb} upper {db ndb nfb nsa}}
+array set outer_tracks {lower {xn fa} upper {xp fb}}
+array set flip_tracks {lower {pfa pxa} upper {pfb pxb}}
+array set gate_riser_x {fa 0.0 fb 0.0} ;# between the two cascode wells
 
 # Set spacings (um)
 set finger_gap 0.5
 set ring_clear 1.0
 set track_pitch 0.9
+set inner_pitch 1.5
 set track_half 0.22
-set well_space 2.5
+set strap_gap 0.6
 set well_overhang 0.415
-
-# Name the nets of each device
-array set gate_net {MDA da MDB db MSA da MSB db MFA da MFB db MPFB fb MPXB fb MPFA fa MPXA fa}
-array set drain_net {
-    MDA nda MDB ndb MSA nsa MSB nsb MFA nfa MFB nfb
-    MDAC da MDBC db MSAC xp MSBC xn MFAC fa MFBC fb
-    MPFB pfb MPXB pxb MPFA pfa MPXA pxa
-    MPFBC fb MPXBC xp MPFAC fa MPXAC xn
-}
-array set source_net {
-    MDAC nda MDBC ndb MSAC nsa MSBC nsb MFAC nfa MFBC nfb
-    MPFBC pfb MPXBC pxb MPFAC pfa MPXAC pxa
-}
-# Order the rows from the left
-set nbottom_order {MSA MFB MDA MDB MFA MSB}
-set ncascode_order {MSAC MFBC MDAC MDBC MFAC MSBC}
-set pbottom_order {MPXB MPFB MPFA MPXA}
-set pcascode_order {MPXBC MPFBC MPFAC MPXAC}
-
-# Match the kit generator's geometry
-set contact_offset 0.145
-set pad_offset(nfet) 0.275
-set pad_offset(pfet) 0.32
+set well_gap 0.6
+set connector_x {vbnm -70.0 vdd 72.0}
+array set pad_offset {nfet 0.275 pfet 0.32}
 
 proc on_grid {value} {
     expr {round($value * 200.0) / 200.0}
-}
-
-proc on_centre {value} {
-    expr {round($value * 100.0) / 100.0}
 }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -59,28 +88,12 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc contact_x {l nf k} {
-    expr {($k - $nf / 2.0) * ($l + 0.29)}
-}
-
-proc finger_x {l nf j} {
-    expr {($j + 0.5 - $nf / 2.0) * ($l + 0.29)}
-}
-
-proc half_width {l nf} {
-    expr {$nf * ($l + 0.29) / 2.0 + $::contact_offset}
-}
-
-proc half_height {kind w} {
-    expr {$w / 2.0 + $::pad_offset($kind) + 0.165}
-}
-
-proc pad_y {kind w} {
-    expr {$w / 2.0 + $::pad_offset($kind)}
-}
-
 proc strip {x y1 y2} {
     rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
+}
+
+proc local {x y1 y2} {
+    rect li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
 }
 
 proc via1 {x y} {
@@ -96,13 +109,12 @@ proc via2 {x y} {
 }
 
 proc mcon {x y} {
+    rect m1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
 proc riser {x y1 y2} {
-    set low [expr {min($y1, $y2)}]
-    set high [expr {max($y1, $y2)}]
-    rect m3 [expr {$x - 0.2}] [expr {$low - 0.19}] [expr {$x + 0.2}] [expr {$high + 0.19}]
+    rect m3 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.19}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.19}]
     via2 $x $y1
     via2 $x $y2
 }
@@ -113,29 +125,15 @@ proc strap {y xs} {
     rect m2 [expr {$low - 0.3}] [expr {$y - $::track_half}] [expr {$high + 0.3}] [expr {$y + $::track_half}]
 }
 
-proc reach {track x} {
-    lappend ::reach($track) $x
+proc reach {net x} {
+    lappend ::reach($net) $x
 }
 
-# Mirror every second block so that the devices share one centroid
-proc centroid_order {devices fingers} {
-    set order {}
-    for {set block 0} {$block < $fingers} {incr block} {
-        if {$block % 2 == 0} {
-            lappend order {*}$devices
-        } else {
-            lappend order {*}[lreverse $devices]
-        }
-    }
-    return $order
-}
-
-# Draw one device cell with the kit generator. Gate contacts are drawn at both ends to keep the
-# device centred on its origin, and only one end is wired.
+# Draw one island with the kit generator, gate contacts at both ends
 proc device_cell {name kind w l nf} {
     load $name
     set params [dict merge [sky130::sky130_fd_pr__${kind}_g5v0d10v5_defaults] \
-        [list w $w l $l nf $nf guard 0 topc 1 botc 1 polycov 50 viagate 50]]
+        [list w $w l $l nf $nf guard 0 topc 1 botc 1 polycov 50 viagate 50 viasrc 0 viadrn 0 diffcov $::diffcov]]
     sky130::sky130_fd_pr__${kind}_g5v0d10v5_draw $params
 }
 
@@ -144,292 +142,388 @@ proc place {name x y} {
     getcell $name child 0 0 parent [on_grid $x]um [on_grid $y]um
 }
 
+proc column_x {x0 l nf k} {
+    expr {$x0 + ($k - $nf / 2.0) * ($l + 0.29)}
+}
+
+proc finger_x {x0 l nf j} {
+    expr {$x0 + ($j + 0.5 - $nf / 2.0) * ($l + 0.29)}
+}
+
+proc contact_d {w} {
+    on_grid [expr {($w - 0.12) * $::diffcov / 200.0 - 0.05}]
+}
+
+# Leave a contact column from its end at y1 on m1
+proc leave {x y1 y2} {
+    mcon $x $y1
+    strip $x $y1 $y2
+}
+
+proc pad_d {kind w} {
+    expr {$w / 2.0 + $::pad_offset($kind)}
+}
+
+# Give y at distance d from the row on side s
+proc at {s d} {
+    expr {$s * $d}
+}
+
 puts "mirrors: drawing device cells"
-set nbottom_finger_w [expr {$nbottom_w / $nbottom_fingers}]
-set ncascode_finger_w [expr {$ncascode_w / $ncascode_fingers}]
-set pbottom_finger_w [expr {$pbottom_w / $pbottom_fingers}]
-set pcascode_finger_w [expr {$pcascode_w / $pcascode_fingers}]
-device_cell mirrors_nbottom nfet $nbottom_finger_w $nbottom_l 1
-device_cell mirrors_ncascode nfet $ncascode_finger_w $ncascode_l $ncascode_fingers
-device_cell mirrors_pbottom pfet $pbottom_finger_w $pbottom_l 1
-device_cell mirrors_pcascode pfet $pcascode_finger_w $pcascode_l $pcascode_fingers
+set cascode_fingers 4
+set pcascode_fingers 10
+device_cell mirrors_nbottom nfet $nbottom_w $nbottom_l 1
+device_cell mirrors_ncascode nfet $ncascode_w $ncascode_l $cascode_fingers
+device_cell mirrors_ncascode_dummy nfet $ncascode_w $ncascode_l 1
+device_cell mirrors_flip pfet $flip_w $flip_l 1
+device_cell mirrors_pcascode pfet $pcascode_w $pcascode_l $pcascode_fingers
 load mirrors_build
 
-# Size the rows
-set nbottom_row [concat dummy [centroid_order $nbottom_order $nbottom_fingers] dummy]
-set nbottom_count [llength $nbottom_row]
-set nbottom_pitch [expr {$nbottom_l + 0.58 + $finger_gap}]
-set nbottom_half [expr {($nbottom_count * $nbottom_pitch - $finger_gap) / 2.0}]
-set ncascode_half_width [half_width $ncascode_l $ncascode_fingers]
-set ncascode_slot [expr {max(2.0 * $nbottom_half / 6.0, 2.0 * $ncascode_half_width + 2.0)}]
-set nfet_half [expr {max($nbottom_half, 2.5 * $ncascode_slot + $ncascode_half_width)}]
-set pbottom_row [concat dummy [centroid_order $pbottom_order $pbottom_fingers] dummy]
-set pbottom_count [llength $pbottom_row]
-set pbottom_pitch [expr {$pbottom_l + 0.58 + $finger_gap}]
-set pbottom_half [expr {($pbottom_count * $pbottom_pitch - $finger_gap) / 2.0}]
-set pcascode_half_width [half_width $pcascode_l $pcascode_fingers]
-set pcascode_ring_half_width [expr {$pcascode_half_width + $ring_clear}]
-set pcascode_slot [expr {max(2.0 * $pbottom_half / 4.0, \
-    2.0 * ($pcascode_ring_half_width + $well_overhang) + $well_space)}]
-
-# Stack rings, rows and track channels from the vss ring up
-set nbottom_half_height [half_height nfet $nbottom_finger_w]
-set ncascode_half_height [half_height nfet $ncascode_finger_w]
-set pbottom_half_height [half_height pfet $pbottom_finger_w]
-set pcascode_half_height [half_height pfet $pcascode_finger_w]
-
-set y 0.0
-set vss_ring_bottom $y
-set nbottom_y [on_centre [expr {$y + $ring_clear + $nbottom_half_height}]]
-set tap_y [expr {$nbottom_y + $nbottom_half_height + $ring_clear}]
-set y $tap_y
-foreach track {nsa nfb nda ndb nfa nsb da db} {
-    set y [expr {$y + $track_pitch}]
-    set track_y($track) $y
+# Stack strips, tracks, rows and rings outwards from the row, as distances from its centre
+set bottom_pitch [expr {$nbottom_l + 0.58 + $finger_gap}]
+set nbottom_pad [pad_d nfet $nbottom_w]
+set tap_d [expr {$nbottom_pad + 0.165 + $ring_clear}]
+set d [expr {$tap_d + 0.085 + $strap_gap}]
+foreach half $halves {
+    set k 0
+    foreach net $inner_tracks($half) {
+        set track_d($net) [expr {$d + $track_half + $k * $inner_pitch}]
+        incr k
+    }
 }
-set ncascode_source_y [expr {$y + $track_pitch}]
-set ncascode_drain_y [expr {$ncascode_source_y + $track_pitch}]
-set ncascode_y [on_centre [expr {$ncascode_drain_y + $track_pitch + $ncascode_half_height}]]
-set vss_ring_top [expr {$ncascode_y + $ncascode_half_height + $ring_clear}]
-set y $vss_ring_top
-foreach track {xp fb fa xn} {
-    set y [expr {$y + $track_pitch}]
-    set track_y($track) $y
+set drain_strap_d [expr {$track_d(nsb) + $track_pitch}]
+set source_strap_d [expr {$drain_strap_d + $track_pitch}]
+set ncascode_inner [expr {$source_strap_d + $track_half + $strap_gap}]
+set ncascode_d [expr {$ncascode_inner + $ncascode_w / 2.0}]
+set ncascode_pad [expr {$ncascode_d + [pad_d nfet $ncascode_w]}]
+set vss_ring_d [expr {$ncascode_pad + 0.165 + $ring_clear}]
+set d [expr {$vss_ring_d + 0.085 + $strap_gap}]
+foreach half $halves {
+    set k 0
+    foreach net $outer_tracks($half) {
+        set track_d($net) [expr {$d + $track_half + $k * $track_pitch}]
+        incr k
+    }
 }
-set pcascode_drain_y [expr {$y + $track_pitch}]
-set pcascode_ring_bottom [expr {$pcascode_drain_y + $track_pitch}]
-set pcascode_y [on_centre [expr {$pcascode_ring_bottom + $ring_clear + $pcascode_half_height}]]
-set pcascode_ring_top [expr {$pcascode_y + $pcascode_half_height + $ring_clear}]
-set pcascode_source_y [expr {$pcascode_ring_top + $track_pitch}]
-set y $pcascode_source_y
-foreach track {pxb pfb pfa pxa fb_gate fa_gate} {
-    set y [expr {$y + $track_pitch}]
-    set track_y($track) $y
+set pcascode_ring_inner [expr {$track_d(fa) + $track_half + $strap_gap + $well_overhang + $well_gap}]
+set pcascode_pad_inner [expr {$pcascode_ring_inner + $ring_clear + 0.165}]
+set pcascode_d [expr {$pcascode_pad_inner + [pad_d pfet $pcascode_w]}]
+set pcascode_pad_outer [expr {$pcascode_d + [pad_d pfet $pcascode_w]}]
+set pcascode_ring_outer [expr {$pcascode_pad_outer + 0.165 + $ring_clear}]
+set d [expr {$pcascode_ring_outer + $well_overhang + $strap_gap}]
+foreach half $halves {
+    set k 0
+    foreach net $flip_tracks($half) {
+        set track_d($net) [expr {$d + $track_half + $k * $track_pitch}]
+        incr k
+    }
 }
-set vdd_ring_bottom [expr {max($y + $track_pitch, \
-    $pcascode_ring_top + 2.0 * $well_overhang + $well_space)}]
-set pbottom_y [on_centre [expr {$vdd_ring_bottom + $ring_clear + $pbottom_half_height}]]
-set vdd_ring_top [expr {$pbottom_y + $pbottom_half_height + $ring_clear}]
+set flip_ring_inner [expr {$track_d(pxa) + $track_half + $strap_gap + $well_overhang + 2.0 * $well_gap}]
+set flip_pad_inner [expr {$flip_ring_inner + $ring_clear + 0.165}]
+set flip_d [expr {$flip_pad_inner + [pad_d pfet $flip_w]}]
+set flip_pad_outer [expr {$flip_d + [pad_d pfet $flip_w]}]
+set flip_ring_outer [expr {$flip_pad_outer + 0.165 + $ring_clear}]
 
 puts "mirrors: placing nfet bottoms"
-set nbottom_contact [expr {$nbottom_l / 2.0 + $contact_offset}]
-set nbottom_pad [pad_y nfet $nbottom_finger_w]
-for {set index 0} {$index < $nbottom_count} {incr index} {
-    set device [lindex $nbottom_row $index]
-    set x [on_centre [expr {($index - ($nbottom_count - 1) / 2.0) * $nbottom_pitch}]]
-    place mirrors_nbottom $x $nbottom_y
-    set side [expr {$index < $nbottom_count / 2 ? -1 : 1}]
-    set drain_x [expr {$x + $side * $nbottom_contact}]
-    set source_x [expr {$x - $side * $nbottom_contact}]
+set count [llength $nbottom_row]
+set contact [expr {$nbottom_l / 2.0 + 0.145}]
+set contact_end [contact_d $nbottom_w]
+for {set i 0} {$i < $count} {incr i} {
+    set device [lindex $nbottom_row $i]
+    set x [expr {($i - ($count - 1) / 2.0) * $bottom_pitch}]
+    place mirrors_nbottom $x 0
+
+    # Put the drain on the outer side, so that the two halves of the row are mirror images
+    set outer [expr {$i < $count / 2 ? -1 : 1}]
+    set drain_x [expr {$x + $outer * $contact}]
+    set source_x [expr {$x - $outer * $contact}]
+
+    # Tie sources to both tap strips, and dummies whole
+    foreach s {-1 1} {
+        leave $source_x [at $s $contact_end] [at $s $tap_d]
+        mcon $source_x [at $s $tap_d]
+    }
     if {$device eq "dummy"} {
-        # Tie gate, drain and source to vss
-        strip $drain_x $vss_ring_bottom [expr {$nbottom_y - $nbottom_finger_w / 2.0}]
-        strip $source_x $vss_ring_bottom [expr {$nbottom_y - $nbottom_finger_w / 2.0}]
-        rect m1 $x [expr {$nbottom_y - $nbottom_pad - 0.115}] $source_x [expr {$nbottom_y - $nbottom_pad + 0.115}]
+        foreach s {-1 1} {
+            local $drain_x [at $s $contact_end] [at $s $tap_d]
+            local $x [at $s $nbottom_pad] [at $s $tap_d]
+        }
         continue
     }
-    strip $source_x $vss_ring_bottom [expr {$nbottom_y - $nbottom_finger_w / 2.0}]
+
+    # Take the drain and the gate to the side of their tracks
     set drain $drain_net($device)
-    strip $drain_x [expr {$nbottom_y + $nbottom_finger_w / 2.0}] $track_y($drain)
-    via1 $drain_x $track_y($drain)
+    set s [expr {$drain in $inner_tracks(lower) ? -1 : 1}]
+    leave $drain_x [at $s $contact_end] [at $s $track_d($drain)]
+    via1 $drain_x [at $s $track_d($drain)]
     reach $drain $drain_x
     set gate $gate_net($device)
-    rect m1 [expr {$x - 0.15}] [expr {$nbottom_y + $nbottom_pad - 0.115}] [expr {$x + 0.15}] $track_y($gate)
-    via1 $x $track_y($gate)
+    set s [expr {$gate in $inner_tracks(lower) ? -1 : 1}]
+    strip $x [at $s $nbottom_pad] [at $s $track_d($gate)]
+    via1 $x [at $s $track_d($gate)]
     reach $gate $x
 }
 
-# Run the cascode sources, and the pfet cascode drains, to their tracks on metal3 risers to keep
-# them clear of the metal1 stubs that rise from the bottom rows.
+# Draw the tap strips, which keep every bottom finger within 15 um of a tap
+set row_half [expr {($count - 1) / 2.0 * $bottom_pitch + $nbottom_l / 2.0 + 0.29}]
+set vss_ring_x [expr {$row_half + $ring_clear}]
+foreach s {-1 1} {
+    set y [at $s $tap_d]
+    rect li [expr {-$vss_ring_x}] [expr {$y - 0.085}] $vss_ring_x [expr {$y + 0.085}]
+    rect mvpsd [expr {-$vss_ring_x + 0.6}] [expr {$y - 0.085}] [expr {$vss_ring_x - 0.6}] [expr {$y + 0.085}]
+    rect mvpsc [expr {-$vss_ring_x + 0.9}] [expr {$y - 0.085}] [expr {$vss_ring_x - 0.9}] [expr {$y + 0.085}]
+}
+
+# Run the cascode sources and the row side drains to their tracks on metal3 risers, clear of
+# the metal1 risers that leave the bottom row.
 puts "mirrors: placing nfet cascodes"
-set ncascode_gate_y [expr {$ncascode_y + [pad_y nfet $ncascode_finger_w]}]
-set gate_xs {}
-for {set index 0} {$index < 6} {incr index} {
-    set device [lindex $ncascode_order $index]
-    set x [on_centre [expr {($index - 2.5) * $ncascode_slot}]]
-    place mirrors_ncascode $x $ncascode_y
-    set bottom [expr {$ncascode_y - $ncascode_finger_w / 2.0}]
-    set top [expr {$ncascode_y + $ncascode_finger_w / 2.0}]
-    set drain $drain_net($device)
-    set source $source_net($device)
-    set source_riser [expr {$x - ($ncascode_l + 0.29) / 2.0}]
-    set drain_riser [expr {$x + ($ncascode_l + 0.29) / 2.0}]
-    set source_xs [list $source_riser]
-    set drain_xs [list $drain_riser]
-    for {set k 0} {$k <= $ncascode_fingers} {incr k} {
-        set contact [expr {$x + [contact_x $ncascode_l $ncascode_fingers $k]}]
-        if {$k % 2 == 0} {
-            strip $contact $ncascode_source_y $bottom
-            via1 $contact $ncascode_source_y
-            lappend source_xs $contact
-        } elseif {$drain in {da db}} {
-            strip $contact $ncascode_drain_y $bottom
-            via1 $contact $ncascode_drain_y
-            lappend drain_xs $contact
-        } else {
-            strip $contact $top $track_y($drain)
-            via1 $contact $track_y($drain)
-            reach $drain $contact
+set contact_end [contact_d $ncascode_w]
+set nf $cascode_fingers
+set island_w [expr {$nf * ($ncascode_l + 0.29) + 0.29}]
+set dummy_w [expr {$ncascode_l + 0.58}]
+foreach half $halves {
+    set s $sign($half)
+    array unset gate_lines
+    set row $ncascode_row($half)
+    set x [expr {-(([llength $row] - 2) * $island_w + 2 * $dummy_w + ([llength $row] - 1) * $finger_gap) / 2.0}]
+    foreach device $row {
+        if {$device eq "dummy"} {
+            # Tie the whole dummy to the vss ring
+            set x0 [expr {$x + $dummy_w / 2.0}]
+            place mirrors_ncascode_dummy $x0 [at $s $ncascode_d]
+            foreach column_x [list [expr {$x0 - $ncascode_l / 2.0 - 0.145}] [expr {$x0 + $ncascode_l / 2.0 + 0.145}]] {
+                local $column_x [at $s [expr {$ncascode_d - $contact_end}]] [at $s $vss_ring_d]
+            }
+            local $x0 [at $s $ncascode_pad] [at $s $vss_ring_d]
+            set x [expr {$x + $dummy_w + $finger_gap}]
+            continue
+        }
+        set x0 [expr {$x + $island_w / 2.0}]
+        set x [expr {$x + $island_w + $finger_gap}]
+        place mirrors_ncascode $x0 [at $s $ncascode_d]
+        set source $source_net($device)
+        set drain $drain_net($device)
+        set inward [expr {$drain in $inner_tracks($half)}]
+        set source_xs {}
+        set drain_xs {}
+        for {set k 0} {$k <= $nf} {incr k} {
+            set column [column_x $x0 $ncascode_l $nf $k]
+            if {$k % 2 == 0} {
+                leave $column [at $s [expr {$ncascode_d - $contact_end}]] [at $s $source_strap_d]
+                via1 $column [at $s $source_strap_d]
+                lappend source_xs $column
+            } elseif {$inward} {
+                leave $column [at $s [expr {$ncascode_d - $contact_end}]] [at $s $drain_strap_d]
+                via1 $column [at $s $drain_strap_d]
+                lappend drain_xs $column
+            } else {
+                leave $column [at $s [expr {$ncascode_d + $contact_end}]] [at $s $track_d($drain)]
+                via1 $column [at $s $track_d($drain)]
+                reach $drain $column
+            }
+        }
+        strap [at $s $source_strap_d] $source_xs
+        set riser_x [finger_x $x0 $ncascode_l $nf 1]
+        riser $riser_x [at $s $source_strap_d] [at $s $track_d($source)]
+        reach $source $riser_x
+        if {$inward} {
+            strap [at $s $drain_strap_d] $drain_xs
+            set riser_x [finger_x $x0 $ncascode_l $nf 2]
+            riser $riser_x [at $s $drain_strap_d] [at $s $track_d($drain)]
+            reach $drain $riser_x
+        }
+        for {set j 0} {$j < $nf} {incr j} {
+            set finger [finger_x $x0 $ncascode_l $nf $j]
+            via1 $finger [at $s $ncascode_pad]
+            lappend gate_lines($gate_net($device)) $finger
         }
     }
-    for {set j 0} {$j < $ncascode_fingers} {incr j} {
-        set finger [expr {$x + [finger_x $ncascode_l $ncascode_fingers $j]}]
-        via1 $finger $ncascode_gate_y
-        lappend gate_xs $finger
-    }
-    strap $ncascode_source_y $source_xs
-    riser $source_riser $ncascode_source_y $track_y($source)
-    reach $source $source_riser
-    if {$drain in {da db}} {
-        strap $ncascode_drain_y $drain_xs
-        riser $drain_riser $ncascode_drain_y $track_y($drain)
-        reach $drain $drain_riser
+    foreach gate [array names gate_lines] {
+        strap [at $s $ncascode_pad] $gate_lines($gate)
+        set gate_x($half,$gate) $gate_lines($gate)
     }
 }
-strap $ncascode_gate_y $gate_xs
-set vbnm_x [tcl::mathfunc::min {*}$gate_xs]
 
-puts "mirrors: drawing the vss guard ring"
-set vss_ring_x [expr {$nfet_half + $ring_clear}]
-box values [on_grid -$vss_ring_x]um [on_grid $vss_ring_bottom]um [on_grid $vss_ring_x]um [on_grid $vss_ring_top]um
+puts "mirrors: drawing the vss ring"
+box values [on_grid -$vss_ring_x]um [on_grid -$vss_ring_d]um [on_grid $vss_ring_x]um [on_grid $vss_ring_d]um
 sky130::mvsubconn_guard_draw
 
 # Widen the ring tap. Magic draws the thick-oxide marker of a lone 0.17 um tap only 0.54 um wide,
 # under the 0.6 um of hvi.1.
 foreach edge {-0.15 0.085} {
     set inner [expr {$edge + 0.065}]
-    rect mvpsd [expr {-$vss_ring_x - 0.15}] [expr {$vss_ring_bottom + $edge}] \
-        [expr {$vss_ring_x + 0.15}] [expr {$vss_ring_bottom + $inner}]
-    rect mvpsd [expr {-$vss_ring_x - 0.15}] [expr {$vss_ring_top + $edge}] \
-        [expr {$vss_ring_x + 0.15}] [expr {$vss_ring_top + $inner}]
-    rect mvpsd [expr {-$vss_ring_x + $edge}] [expr {$vss_ring_bottom - 0.15}] \
-        [expr {-$vss_ring_x + $inner}] [expr {$vss_ring_top + 0.15}]
-    rect mvpsd [expr {$vss_ring_x + $edge}] [expr {$vss_ring_bottom - 0.15}] \
-        [expr {$vss_ring_x + $inner}] [expr {$vss_ring_top + 0.15}]
+    foreach s {-1 1} {
+        set y [at $s $vss_ring_d]
+        rect mvpsd [expr {-$vss_ring_x - 0.15}] [expr {$y + $edge}] [expr {$vss_ring_x + 0.15}] [expr {$y + $inner}]
+        set x [at $s $vss_ring_x]
+        rect mvpsd [expr {$x + $edge}] [expr {-$vss_ring_d - 0.15}] [expr {$x + $inner}] [expr {$vss_ring_d + 0.15}]
+    }
 }
 
-# Tie the bottom side to the vss rail
-rect mcon [expr {-$vss_ring_x + 0.3}] [expr {$vss_ring_bottom - 0.085}] \
-    [expr {$vss_ring_x - 0.3}] [expr {$vss_ring_bottom + 0.085}]
-rect m1 [expr {-$vss_ring_x + 0.24}] [expr {$vss_ring_bottom - 0.2}] \
-    [expr {$vss_ring_x - 0.24}] [expr {$vss_ring_bottom + 0.2}]
-
-# Add a tap strip between the rows to keep every nfet within 15 um of a tap
-rect li [expr {-$vss_ring_x}] [expr {$tap_y - 0.085}] $vss_ring_x [expr {$tap_y + 0.085}]
-rect mvpsd [expr {-$vss_ring_x + 0.6}] [expr {$tap_y - 0.085}] [expr {$vss_ring_x - 0.6}] [expr {$tap_y + 0.085}]
-rect mvpsc [expr {-$vss_ring_x + 0.9}] [expr {$tap_y - 0.085}] [expr {$vss_ring_x - 0.9}] [expr {$tap_y + 0.085}]
+# Put m1 on the two sides that no riser crosses
+foreach s {-1 1} {
+    set x [at $s $vss_ring_x]
+    rect mcon [expr {$x - 0.085}] [expr {-$vss_ring_d + 0.3}] [expr {$x + 0.085}] [expr {$vss_ring_d - 0.3}]
+    rect m1 [expr {$x - 0.2}] [expr {-$vss_ring_d + 0.24}] [expr {$x + 0.2}] [expr {$vss_ring_d - 0.24}]
+}
 
 puts "mirrors: placing pfet cascodes"
-set pcascode_gate_y [expr {$pcascode_y + [pad_y pfet $pcascode_finger_w]}]
-set gate_xs {}
-for {set index 0} {$index < 4} {incr index} {
-    set device [lindex $pcascode_order $index]
-    set x [on_centre [expr {($index - 1.5) * $pcascode_slot}]]
-    place mirrors_pcascode $x $pcascode_y
-    set bottom [expr {$pcascode_y - $pcascode_finger_w / 2.0}]
-    set top [expr {$pcascode_y + $pcascode_finger_w / 2.0}]
-    set drain $drain_net($device)
-    set source $source_net($device)
-    set source_riser [expr {$x - ($pcascode_l + 0.29) / 2.0}]
-    set drain_riser [expr {$x + ($pcascode_l + 0.29) / 2.0}]
-    set source_xs [list $source_riser]
-    set drain_xs [list $drain_riser]
-    for {set k 0} {$k <= $pcascode_fingers} {incr k} {
-        set contact [expr {$x + [contact_x $pcascode_l $pcascode_fingers $k]}]
-        if {$k % 2 == 0} {
-            strip $contact $top $pcascode_source_y
-            via1 $contact $pcascode_source_y
-            mcon $contact $pcascode_ring_top
-            lappend source_xs $contact
-        } else {
-            strip $contact $pcascode_drain_y $bottom
-            via1 $contact $pcascode_drain_y
-            lappend drain_xs $contact
+set contact_end [contact_d $pcascode_w]
+set nf $pcascode_fingers
+set ring_half [expr {$nf * ($pcascode_l + 0.29) / 2.0 + 0.145 + $ring_clear}]
+foreach half $halves {
+    set s $sign($half)
+    set gate_xs {}
+    foreach device $pcascode_row($half) x0 $pcascode_x {
+        place mirrors_pcascode $x0 [at $s $pcascode_d]
+        set source $source_net($device)
+        set drain $drain_net($device)
+        for {set k 0} {$k <= $nf} {incr k} {
+            set x [column_x $x0 $pcascode_l $nf $k]
+            if {$k % 2 == 1 || $k == 0 || $k == $nf} {
+                # Tie the source to its well on the outer ring side on the way out
+                leave $x [at $s [expr {$pcascode_d + $contact_end}]] [at $s $track_d($source)]
+                mcon $x [at $s $pcascode_ring_outer]
+                via1 $x [at $s $track_d($source)]
+                reach $source $x
+            } else {
+                leave $x [at $s [expr {$pcascode_d - $contact_end}]] [at $s $track_d($drain)]
+                via1 $x [at $s $track_d($drain)]
+                reach $drain $x
+            }
         }
+        for {set j 0} {$j < $nf} {incr j} {
+            set x [finger_x $x0 $pcascode_l $nf $j]
+            if {$j == 0 || $j == $nf - 1} {
+                # Tie the dummy gate to the outer column at the outer contact
+                set outer [expr {$j == 0 ? -1 : 1}]
+                set y [at $s $pcascode_pad_outer]
+                rect m1 $x [expr {$y - 0.115}] [expr {$x + $outer * ($pcascode_l + 0.29) / 2.0}] [expr {$y + 0.115}]
+            } else {
+                via1 $x [at $s $pcascode_pad_inner]
+                lappend gate_xs $x
+            }
+        }
+        set y1 [at $s $pcascode_ring_inner]
+        set y2 [at $s $pcascode_ring_outer]
+        box values [on_grid [expr {$x0 - $ring_half}]]um [on_grid [expr {min($y1, $y2)}]]um \
+            [on_grid [expr {$x0 + $ring_half}]]um [on_grid [expr {max($y1, $y2)}]]um
+        sky130::mvnwell_draw
     }
-    for {set j 0} {$j < $pcascode_fingers} {incr j} {
-        set finger [expr {$x + [finger_x $pcascode_l $pcascode_fingers $j]}]
-        via1 $finger $pcascode_gate_y
-        lappend gate_xs $finger
+    strap [at $s $pcascode_pad_inner] $gate_xs
+    set gate_x($half,pcascode) $gate_xs
+}
+
+puts "mirrors: placing pfet flip bottoms"
+set contact_end [contact_d $flip_w]
+set contact [expr {$flip_l / 2.0 + 0.145}]
+foreach half $halves {
+    set s $sign($half)
+    set row $flip_row($half)
+    set count [llength $row]
+    set gate_xs {}
+    for {set i 0} {$i < $count} {incr i} {
+        set device [lindex $row $i]
+        set x [expr {($i - ($count - 1) / 2.0) * $bottom_pitch}]
+        place mirrors_flip $x [at $s $flip_d]
+        set outer [expr {$i < $count / 2 ? -1 : 1}]
+        set drain_x [expr {$x + $outer * $contact}]
+        set source_x [expr {$x - $outer * $contact}]
+
+        # Tie sources, and dummies whole, to the outer side of the vdd ring
+        leave $source_x [at $s [expr {$flip_d + $contact_end}]] [at $s $flip_ring_outer]
+        mcon $source_x [at $s $flip_ring_outer]
+        if {$device eq "dummy"} {
+            local $drain_x [at $s [expr {$flip_d + $contact_end}]] [at $s $flip_ring_outer]
+            local $x [at $s $flip_pad_outer] [at $s $flip_ring_outer]
+            continue
+        }
+        set drain $drain_net($device)
+        leave $drain_x [at $s [expr {$flip_d - $contact_end}]] [at $s $track_d($drain)]
+        via1 $drain_x [at $s $track_d($drain)]
+        reach $drain $drain_x
+        via1 $x [at $s $flip_pad_inner]
+        lappend gate_xs $x
     }
 
-    # Draw its own well and ring, tied to the source by the mcons above
-    box values [on_grid [expr {$x - $pcascode_ring_half_width}]]um [on_grid $pcascode_ring_bottom]um \
-        [on_grid [expr {$x + $pcascode_ring_half_width}]]um [on_grid $pcascode_ring_top]um
+    # Join the gates and take them to their track on a metal3 riser
+    set gate $gate_net([lindex $row 1])
+    strap [at $s $flip_pad_inner] $gate_xs
+    riser $gate_riser_x($gate) [at $s $flip_pad_inner] [at $s $track_d($gate)]
+    reach $gate $gate_riser_x($gate)
+
+    # Draw the vdd well and put m1 on the outer side of its ring
+    set row_half [expr {($count - 1) / 2.0 * $bottom_pitch + $flip_l / 2.0 + 0.29}]
+    set flip_ring_x [expr {$row_half + $ring_clear}]
+    set y1 [at $s $flip_ring_inner]
+    set y2 [at $s $flip_ring_outer]
+    box values [on_grid -$flip_ring_x]um [on_grid [expr {min($y1, $y2)}]]um \
+        [on_grid $flip_ring_x]um [on_grid [expr {max($y1, $y2)}]]um
     sky130::mvnwell_draw
-
-    strap $pcascode_source_y $source_xs
-    riser $source_riser $pcascode_source_y $track_y($source)
-    reach $source $source_riser
-    strap $pcascode_drain_y $drain_xs
-    riser $drain_riser $pcascode_drain_y $track_y($drain)
-    reach $drain $drain_riser
-    if {$drain in {fa fb}} {
-        riser $drain_riser $pcascode_drain_y $track_y(${drain}_gate)
-        reach ${drain}_gate $drain_riser
-    }
+    rect mcon [expr {-$flip_ring_x + 0.3}] [expr {$y2 - 0.085}] [expr {$flip_ring_x - 0.3}] [expr {$y2 + 0.085}]
+    rect m1 [expr {-$flip_ring_x + 0.24}] [expr {$y2 - 0.2}] [dict get $connector_x vdd] [expr {$y2 + 0.2}]
 }
-strap $pcascode_gate_y $gate_xs
-set vbpm_x [tcl::mathfunc::min {*}$gate_xs]
-
-puts "mirrors: placing pfet bottoms"
-set pbottom_contact [expr {$pbottom_l / 2.0 + $contact_offset}]
-set pbottom_pad [pad_y pfet $pbottom_finger_w]
-for {set index 0} {$index < $pbottom_count} {incr index} {
-    set device [lindex $pbottom_row $index]
-    set x [on_centre [expr {($index - ($pbottom_count - 1) / 2.0) * $pbottom_pitch}]]
-    place mirrors_pbottom $x $pbottom_y
-    set side [expr {$index < $pbottom_count / 2 ? -1 : 1}]
-    set drain_x [expr {$x + $side * $pbottom_contact}]
-    set source_x [expr {$x - $side * $pbottom_contact}]
-    if {$device eq "dummy"} {
-        # Tie gate, drain and source to vdd
-        strip $drain_x [expr {$pbottom_y + $pbottom_finger_w / 2.0}] $vdd_ring_top
-        strip $source_x [expr {$pbottom_y + $pbottom_finger_w / 2.0}] $vdd_ring_top
-        rect m1 $x [expr {$pbottom_y + $pbottom_pad - 0.115}] $source_x [expr {$pbottom_y + $pbottom_pad + 0.115}]
-        continue
-    }
-    strip $source_x [expr {$pbottom_y + $pbottom_finger_w / 2.0}] $vdd_ring_top
-    set drain $drain_net($device)
-    strip $drain_x [expr {$pbottom_y - $pbottom_finger_w / 2.0}] $track_y($drain)
-    via1 $drain_x $track_y($drain)
-    reach $drain $drain_x
-    set gate $gate_net($device)_gate
-    rect m1 [expr {$x - 0.15}] [expr {$pbottom_y - $pbottom_pad + 0.115}] [expr {$x + 0.15}] $track_y($gate)
-    via1 $x $track_y($gate)
-    reach $gate $x
-}
-
-puts "mirrors: drawing the vdd well and ring"
-set vdd_ring_x [expr {$pbottom_half + $ring_clear}]
-box values [on_grid -$vdd_ring_x]um [on_grid $vdd_ring_bottom]um [on_grid $vdd_ring_x]um [on_grid $vdd_ring_top]um
-sky130::mvnwell_draw
-
-# Tie the top side to the vdd rail
-rect mcon [expr {-$vdd_ring_x + 0.3}] [expr {$vdd_ring_top - 0.085}] \
-    [expr {$vdd_ring_x - 0.3}] [expr {$vdd_ring_top + 0.085}]
-rect m1 [expr {-$vdd_ring_x + 0.24}] [expr {$vdd_ring_top - 0.2}] \
-    [expr {$vdd_ring_x - 0.24}] [expr {$vdd_ring_top + 0.2}]
 
 puts "mirrors: drawing tracks"
-foreach track [array names track_y] {
-    strap $track_y($track) $reach($track)
+
+# Give the row side tracks one span, so that da, db and the bottom drains are all alike
+set span 0.0
+foreach net [concat $inner_tracks(lower) $inner_tracks(upper)] {
+    foreach x $reach($net) { set span [expr {max($span, abs($x))}] }
+}
+foreach half $halves {
+    set s $sign($half)
+    foreach net $inner_tracks($half) {
+        strap [at $s $track_d($net)] [list -$span $span]
+    }
+    foreach net [concat $outer_tracks($half) $flip_tracks($half)] {
+        strap [at $s $track_d($net)] $reach($net)
+    }
 }
 
-puts "mirrors: labelling ports"
+puts "mirrors: joining vbnm and vdd"
 
-# Label the ports beside their vias
+# Join the two vbnm straps outside the vss ring, on the side away from vbnx
+set x [dict get $connector_x vbnm]
+foreach half $halves {
+    set s $sign($half)
+    set y [at $s $ncascode_pad]
+    strap $y [concat $gate_x($half,vbnm) $x]
+    via2 $x $y
+}
+riser $x [at -1 $ncascode_pad] [at 1 $ncascode_pad]
+
+# Join the two vdd rings on the other side
+set x [dict get $connector_x vdd]
+foreach s {-1 1} {
+    set y [at $s $flip_ring_outer]
+    via1 $x $y
+}
+rect m2 [expr {$x - 0.19}] [at -1 $flip_ring_outer] [expr {$x + 0.19}] [at 1 $flip_ring_outer]
+
+puts "mirrors: labelling ports"
 proc port_label {name layer x y} {
     box values [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
     label $name c $layer
 }
-foreach port {da db xp xn} {
-    port_label $port m2 [expr {[tcl::mathfunc::min {*}$reach($port)] - 0.25}] $track_y($port)
+foreach net {da db} {
+    port_label $net m2 0 [at [expr {$net eq "da" ? -1 : 1}] $track_d($net)]
 }
-port_label vbnm m2 [expr {$vbnm_x - 0.25}] $ncascode_gate_y
-port_label vbpm m2 [expr {$vbpm_x - 0.25}] $pcascode_gate_y
-port_label vdd m1 0 [expr {$vdd_ring_top + 0.15}]
-port_label vss m1 0 [expr {$vss_ring_bottom - 0.15}]
+foreach {net s} {xn -1 xp 1} {
+    port_label $net m2 [expr {([tcl::mathfunc::min {*}$reach($net)] + [tcl::mathfunc::max {*}$reach($net)]) / 2.0}] \
+        [at $s $track_d($net)]
+}
+
+# Put each gate line's label between its first two vias
+proc between {xs} {
+    expr {([lindex $xs 0] + [lindex $xs 1]) / 2.0}
+}
+port_label vbnm m2 [between $gate_x(lower,vbnm)] [at -1 $ncascode_pad]
+port_label vbnx m2 [between $gate_x(upper,vbnx)] [at 1 $ncascode_pad]
+port_label vbpm m2 [between $gate_x(lower,pcascode)] [at -1 $pcascode_pad_inner]
+port_label vbpx m2 [between $gate_x(upper,pcascode)] [at 1 $pcascode_pad_inner]
+port_label vdd m1 0 [expr {[at -1 $flip_ring_outer] - 0.15}]
+port_label vss m1 [expr {-$vss_ring_x + 0.15}] 0
 
 puts "mirrors: flattening and writing GDS"
 select top cell

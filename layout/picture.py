@@ -18,6 +18,9 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.zoom_fit()
 
-# save a small image
-print(f"picture: {gds} -> {png}")
-view.save_image(png, 640, 480)
+# size the image to the cell, 800 pixels along its longer side
+box = view.active_cellview().cell.dbbox()
+scale = 800.0 / max(box.width(), box.height())
+width, height = (max(160, round(side * scale * 1.05)) for side in (box.width(), box.height()))
+print(f"picture: {gds} -> {png}, {width} x {height} pixels")
+view.save_image(png, width, height)
