@@ -199,3 +199,38 @@ With the followers on transistors, the model filter's DC solution went through g
 landed with z1 1.2 V below vrq, where gm Vz - g3 Vz^3 folds back to zero, and the transient then
 stopped with a time step too small. The cubic now takes Vz bounded softly at 0.6 of its fold, so
 the output current rises with Vz everywhere and the operating point is unique.
+
+Dummies on the nfet cascodes' source columns
+--------------------------------------------
+
+The first redraw of the mirrors put a dummy on each end source column of every nfet cascode
+island, with its gate on vss so that its gate capacitance stayed off the cascode's source node.
+LVS then found 18 nfets against the schematic's 12 (``signoff extract signoff/core.toml mirrors``
+on the working tree before commit ebf4af0), because a dummy whose gate is on another net than its
+drain and source is kept as a device. The cascodes are now islands of four packed at the diffusion
+gap, with a dummy island wholly on vss at each end of the row.
+
+Redrawn core's lag more than 0.5 degrees over the schematic's
+--------------------------------------------------------------
+
+The first redraw that passed DRC and LVS kept m1 over the full height of every contact column, as
+the kit's generator draws it by default, contacted the diffusion over its full width, and ran the
+mirrors' row side tracks at a pitch of 0.9 um. Its lag at 2 MHz was 0.63 degrees over the
+schematic's at ff_hot (23.547 against 22.919 degrees, ``signoff sim signoff/core.toml core
+--corner ff_hot`` on the working tree before commit ebf4af0, extracted), with 17 fF from the
+quad's da to inp and 58 fF of wiring on the mirrors' da. Contacts over the middle half of the
+diffusion, m1 only from the end a column leaves by, and a pitch of 1.5 um for the row side tracks
+brought it to 0.38 degrees over (23.301 degrees, same bench, commit ebf4af0). Putting the quad's
+inp and inm lines between the row and the da and db tracks, so that 8 drain risers cross a gate
+line in place of 16 gate risers crossing an output track, raised the lag by another 0.04 degrees
+at ff_hot and was not kept.
+
+Contacts at the ends of the redrawn columns
+-------------------------------------------
+
+The first quad redraw failed Magic's met1.4 and KLayout's m1.4 and m1.5, because the mcons that
+tie the source columns to their rings sat at the ends of 0.23 um m1 strips (``signoff run
+signoff/core.toml --only drc`` on the working tree before commit ebf4af0). Every mcon now has an
+m1 square of its own. In the mirrors, the 12.75 um flip fingers put the end contact of a column off
+the 5 nm grid, Magic reported 12 GDS output problems and the script dropped the GDS. The contact's
+position is now snapped to the grid.

@@ -32,10 +32,10 @@ array set source_net {
     MPFAC pfa MPXAC pxa MPFBC pfb MPXBC pxb
 }
 
-# The cell is a mirror image about the nfet bottom row. Every net of the da side (da, nda, nfa,
+# The cell is a mirror image about the nfet bottom row. Every net of the da side (da, nda, nfa, nsb,
 # fa, pfa, pxa, xn) is drawn below the row, and its partner on the db side the same distance
 # above it, so that each pair has mirror-image tracks of equal length and no riser crosses its
-# partner's track. xn is the da side's output because MSB sinks it from below the row.
+# partner's track. xn belongs to the da side, since MPXA, the flipped copy of da, sources it.
 set halves {lower upper}
 array set sign {lower -1 upper 1}
 
