@@ -2,7 +2,7 @@
 
 # Set device sizes (um); widths and finger counts agree with xschem/quad.toml
 set finger_w 5.0
-set quad_length 7.0
+set quad_length 6.6
 set tail_length 2.0
 
 # Contact the diffusion over its middle half only, which halves the drain contacts' coupling

@@ -32,7 +32,7 @@ C {lab_pin.sym} 440 -50 3 0 {name=l1_s lab=vdd}
 N 440 0 480 0 {lab=vdd}
 C {lab_pin.sym} 480 0 0 0 {name=l1_b lab=vdd}
 T {tail of source node B, matches MTA} 490 40 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 0 0 0 {name=MOA W=60 L=7 nf=12 mult=1 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.00483333 nrs=0.00483333 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 0 0 0 {name=MOA W=60 L=6.6 nf=12 mult=1 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.00483333 nrs=0.00483333 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 860 30 860 50 {lab=da}
 C {lab_pin.sym} 860 50 1 0 {name=l2_d lab=da}
 N 820 0 790 0 {lab=inp}
@@ -41,8 +41,8 @@ N 860 -30 860 -50 {lab=sa}
 C {lab_pin.sym} 860 -50 3 0 {name=l2_s lab=sa}
 N 860 0 900 0 {lab=sa}
 C {lab_pin.sym} 900 0 0 0 {name=l2_b lab=sa}
-T {n = 3, about 4 dB less THD than n = 4 at the same gm; L = 7 in the 4 to 8 um bin for the flattest gm over temperature} 910 40 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 0 0 0 {name=MIA W=20 L=7 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {n = 3, about 4 dB less THD than n = 4 at the same gm; L = 6.6 in the 4 to 8 um bin for the flattest gm over temperature, and for gm near 104 uS with 5 um fingers} 910 40 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 0 0 0 {name=MIA W=20 L=6.6 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 1280 30 1280 50 {lab=db}
 C {lab_pin.sym} 1280 50 1 0 {name=l3_d lab=db}
 N 1240 0 1210 0 {lab=inm}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 1280 -50 3 0 {name=l3_s lab=sa}
 N 1280 0 1320 0 {lab=sa}
 C {lab_pin.sym} 1320 0 0 0 {name=l3_b lab=sa}
 T {level shifter carrying a quarter of the tail; with the outer pair it sets gm near 100 uS} 1330 40 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 220 0 0 {name=MOB W=60 L=7 nf=12 mult=1 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.00483333 nrs=0.00483333 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 220 0 0 {name=MOB W=60 L=6.6 nf=12 mult=1 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0.00483333 nrs=0.00483333 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 20 250 20 270 {lab=db}
 C {lab_pin.sym} 20 270 1 0 {name=l4_d lab=db}
 N -20 220 -50 220 {lab=inm}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 20 170 3 0 {name=l4_s lab=sb}
 N 20 220 60 220 {lab=sb}
 C {lab_pin.sym} 60 220 0 0 {name=l4_b lab=sb}
 T {outer device of node B, matches MOA} 70 260 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 220 0 0 {name=MIB W=20 L=7 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 220 0 0 {name=MIB W=20 L=6.6 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 440 250 440 270 {lab=da}
 C {lab_pin.sym} 440 270 1 0 {name=l5_d lab=da}
 N 400 220 370 220 {lab=inp}
