@@ -6,7 +6,7 @@
 vdd vdd 0 {vdd}
 ibias vdd vbn 10u
 rbias vdd vbn 10meg
-xbias vbn vbnc vbp vbpc vbnm vbpm vbpx vcg vcg2 vdd 0 bias
+xbias vbn vbn vbnc vbp vbpc vbnm vbpm vbpx vcg vcg2 vdd 0 bias
 
 * reference gate held, z driven through a source resistance
 vrq inm 0 1.1

@@ -4,7 +4,7 @@ Follower loop gain and output impedance
 * feed supply, reference and bias
 vsup vdd 0 {vdd}
 xsources vdd vrefin vbn bench_sources
-xbias vbn vbnc vbp vbpc vbnm vbpm vbpx vcg vcg2 vdd 0 bias
+xbias vbn vbn vbnc vbp vbpc vbnm vbpm vbpx vcg vcg2 vdd 0 bias
 
 * load follower A with the output load, drawn from a node that stands in for the xp2 mirror
 xa vrefin inma vret vbn vbnc vbp vbpc vdd 0 follower

@@ -3,7 +3,11 @@
 .include parts.spice
 .include ../spice/bohlin.spice
 
-xdut inp inn iout vret vrefin ibias vdd 0 bohlin
+xdut inp inn iout vret vrefin ibias en ready vdd 0 bohlin
+
+* en tied high, ready read by a logic input
+ren vdd en 10k
+xready ready logic_input
 
 * sense-FET models on both inputs
 vsense sense 0 5

@@ -19,3 +19,8 @@ rref reference vrefin 10k
 ibias vdd ibias 10u
 rbias vdd ibias 10meg
 .ends bench_sources
+
+* logic input that reads ready
+.subckt logic_input pin
+xcin pin 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mf=1
+.ends logic_input

@@ -263,7 +263,7 @@ def filter_lines(netlist):
         if words[-1] in cdtas:
             # p n z xp xn ref lead the CDTA's pins, and vss is the last
             lines.append(" ".join(["n" + words[0][1:], *words[1:7], words[-2], cdtas.pop(words[-1])]))
-        elif words[-1] in ("bias", "follower") or "sky130_fd_pr__cap_mim_m3_1" in words:
+        elif words[-1] in ("bias", "enable", "follower") or "sky130_fd_pr__cap_mim_m3_1" in words:
             lines.append(line)
         else:
             raise BenchError(f"{netlist}: no model for the line '{line}'")

@@ -4,10 +4,10 @@
 vdd vdd 0 {vdd}
 ibias1 vdd vbn1 10u
 rbias1 vdd vbn1 10meg
-xbias1 vbn1 vbnc1 vbp1 vbpc1 vbnm1 vbpm1 vbpx1 vcg1 vcgloop1 vdd 0 bias
+xbias1 vbn1 vbn1 vbnc1 vbp1 vbpc1 vbnm1 vbpm1 vbpx1 vcg1 vcgloop1 vdd 0 bias
 ibias2 vdd vbn2 10u
 rbias2 vdd vbn2 10meg
-xbias2 vbn2 vbnc2 vbp2 vbpc2 vbnm2 vbpm2 vbpx2 vcg2 vcgloop2 vdd 0 bias
+xbias2 vbn2 vbn2 vbnc2 vbp2 vbpc2 vbnm2 vbpm2 vbpx2 vcg2 vcgloop2 vdd 0 bias
 
 * CDTA1's core: xp held at CDTA2's input level, xn at z1
 vrq1 inm1 0 1.1

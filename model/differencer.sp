@@ -4,7 +4,7 @@
 vdd vdd 0 {vdd}
 ibias vdd vbn 10u
 rbias vdd vbn 10meg
-xbias vbn vbnc vbp vbpc vbnm vbpm vbpx vcg vcg2 vdd 0 bias
+xbias vbn vbn vbnc vbp vbpc vbnm vbpm vbpx vcg vcg2 vdd 0 bias
 
 * sense differencer at 20 uA on each input, with ammeters at the pins
 vsense sense 0 5

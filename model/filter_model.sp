@@ -4,7 +4,11 @@
 .include cdta_cards.spice
 .include model_filter.spice
 
-xdut inp inn iout vret vrefin ibias vdd 0 bohlin_model
+xdut inp inn iout vret vrefin ibias en ready vdd 0 bohlin_model
+
+* en tied high, ready read by a logic input
+ren vdd en 10k
+xready ready logic_input
 
 * sense-FET models on both inputs
 vsense sense 0 5

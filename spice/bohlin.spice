@@ -2,15 +2,20 @@
 
 .include cdta.spice
 
-.subckt bohlin inp inn iout vret vrefin ibias vdd vss
+.subckt bohlin inp inn iout vret vrefin ibias en ready vdd vss
 
-* bias from the one bench current; ibias is the nfet source gate line
-xbias ibias vbnc vbp vbpc vbnm vbpm vbpx vcg vcg2 vdd vss bias
+* bias from the one bench current; the reference diode stays on ibias in every mode
+xbias ibias vbn vbncd vbp vbpc vbnm vbpm vbpx vcg vcg2 vdd vss bias
+
+* enable and ready
+* vbn and vbnc reach the blocks through the enable's switches, and CDTA2's xp copy takes its
+* cascode gates vbnx2 and vbpx2 from the enable, which holds them off while ready is low.
+xenable en ready ibias vbn vbncd vbnc vbp vbpc vbpm vbpx vcg2 vbnm vbnx2 vbpx2 vbncf vbpcf vrefin vret vrq z1 vdd vss enable
 
 * two CDTAs; both feedback outputs return to z1
 * CDTA1's xp half runs on vbpx and CDTA2's input on vcg2, the two lines set for the xp1 node
-xcdta1 inp inn z1 xp1 z1 vrq ibias vbnc vbp vbpc vbnm vbpm vbnm vbpx vcg vdd vss cdta_sense
-xcdta2 xp1 open2 z2 iout z1 vrq ibias vbnc vbp vbpc vbnm vbpm vbnm vbpm vcg2 vdd vss cdta_loop
+xcdta1 inp inn z1 xp1 z1 vrq vbn vbnc vbp vbpc vbnm vbpm vbnm vbpx vcg vdd vss cdta_sense
+xcdta2 xp1 open2 z2 iout z1 vrq vbn vbnc vbp vbpc vbnm vbpm vbnx2 vbpx2 vcg2 vdd vss cdta_loop
 
 * integrating capacitors, two 35 um units on z1 and seven on z2
 * C1/C2 = 2/7 sits below 1/2 so that the mirrors' excess phase lifts Q back to about 0.7
@@ -26,7 +31,7 @@ xc2f z2 vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 mf=1
 xc2g z2 vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 mf=1
 
 * followers: A returns the output load, B holds the quads' reference gates
-xfollowera vrefin vret vret ibias vbnc vbp vbpc vdd vss follower
-xfollowerb vrefin vrq vrq ibias vbnc vbp vbpc vdd vss follower
+xfollowera vrefin vret vret vbn vbncf vbp vbpcf vdd vss follower
+xfollowerb vrefin vrq vrq vbn vbncf vbp vbpcf vdd vss follower
 
 .ends bohlin

@@ -149,7 +149,7 @@ def test_read_table_rejects_bad_input(name):
 def test_filter_lines_swaps_both_cdtas():
     print("model fit: model filter from spice/bohlin.spice")
     ports, lines = characterise.filter_lines(ROOT / "spice" / "bohlin.spice")
-    assert ports == ["inp", "inn", "iout", "vret", "vrefin", "ibias", "vdd", "vss"]
+    assert ports == ["inp", "inn", "iout", "vret", "vrefin", "ibias", "en", "ready", "vdd", "vss"]
     models = [line.split() for line in lines if line.startswith("n")]
     assert [words[-1] for words in models] == ["cdta1", "cdta2"]
     assert models[0][1:8] == ["inp", "inn", "z1", "xp1", "z1", "vrq", "vss"]

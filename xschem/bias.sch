@@ -5,27 +5,28 @@ V {}
 S {}
 E {}
 T {Bias distribution (typed out by xschem/typeout.py from bias.toml)} 0 -300 0 0 0.5 0.5 {}
-C {iopin.sym} 0 -180 0 0 {name=p1 lab=vbn}
-C {iopin.sym} 120 -180 0 0 {name=p2 lab=vbnc}
-C {iopin.sym} 240 -180 0 0 {name=p3 lab=vbp}
-C {iopin.sym} 360 -180 0 0 {name=p4 lab=vbpc}
-C {iopin.sym} 480 -180 0 0 {name=p5 lab=vbnm}
-C {iopin.sym} 600 -180 0 0 {name=p6 lab=vbpm}
-C {iopin.sym} 720 -180 0 0 {name=p7 lab=vbpx}
-C {iopin.sym} 840 -180 0 0 {name=p8 lab=vcg}
-C {iopin.sym} 960 -180 0 0 {name=p9 lab=vcg2}
-C {iopin.sym} 1080 -180 0 0 {name=p10 lab=vdd}
-C {iopin.sym} 1200 -180 0 0 {name=p11 lab=vss}
+C {iopin.sym} 0 -180 0 0 {name=p1 lab=ibias}
+C {iopin.sym} 120 -180 0 0 {name=p2 lab=vbn}
+C {iopin.sym} 240 -180 0 0 {name=p3 lab=vbnc}
+C {iopin.sym} 360 -180 0 0 {name=p4 lab=vbp}
+C {iopin.sym} 480 -180 0 0 {name=p5 lab=vbpc}
+C {iopin.sym} 600 -180 0 0 {name=p6 lab=vbnm}
+C {iopin.sym} 720 -180 0 0 {name=p7 lab=vbpm}
+C {iopin.sym} 840 -180 0 0 {name=p8 lab=vbpx}
+C {iopin.sym} 960 -180 0 0 {name=p9 lab=vcg}
+C {iopin.sym} 1080 -180 0 0 {name=p10 lab=vcg2}
+C {iopin.sym} 1200 -180 0 0 {name=p11 lab=vdd}
+C {iopin.sym} 1320 -180 0 0 {name=p12 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MN0 W=10 L=2 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-N 20 -30 20 -50 {lab=vbn}
-C {lab_pin.sym} 20 -50 3 0 {name=l0_d lab=vbn}
-N -20 0 -50 0 {lab=vbn}
-C {lab_pin.sym} -50 0 2 0 {name=l0_g lab=vbn}
+N 20 -30 20 -50 {lab=ibias}
+C {lab_pin.sym} 20 -50 3 0 {name=l0_d lab=ibias}
+N -20 0 -50 0 {lab=ibias}
+C {lab_pin.sym} -50 0 2 0 {name=l0_g lab=ibias}
 N 20 30 20 50 {lab=vss}
 C {lab_pin.sym} 20 50 1 0 {name=l0_s lab=vss}
 N 20 0 60 0 {lab=vss}
 C {lab_pin.sym} 60 0 0 0 {name=l0_b lab=vss}
-T {reference diode, 10 uA at 1 uA/um, gm/Id near 9} 70 40 0 0 0.2 0.2 {layer=8}
+T {reference diode at the ibias pin, 10 uA at 1 uA/um, gm/Id near 9; it sinks ibias in every mode, and the enable passes its gate on to vbn} 70 40 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 0 0 0 {name=MN1 W=10 L=2 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 440 -30 440 -50 {lab=vbp}
 C {lab_pin.sym} 440 -50 3 0 {name=l1_d lab=vbp}

@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 vcell vdd vddcell 0
 ibias vdd vbn 10u
 rbias vdd vbn 10meg
-xbias vbn vbnc vbp vbpc vbnm vbpm vbpx vcg vcg2 vdd 0 bias
+xbias vbn vbn vbnc vbp vbpc vbnm vbpm vbpx vcg vcg2 vdd 0 bias
 
 * Feed p like a sense input and leave n open, as in the filter
 vsense sense 0 5

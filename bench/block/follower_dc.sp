@@ -5,7 +5,7 @@ Follower headroom, transconductance and input range
 vsup vdd 0 {vdd}
 ibias vdd vbn 10u
 rbias vdd vbn 10meg
-xbias vbn vbnc vbp vbpc vbnm vbpm vbpx vcg vcg2 vdd 0 bias
+xbias vbn vbn vbnc vbp vbpc vbnm vbpm vbpx vcg vcg2 vdd 0 bias
 
 * close follower A on the output load and its drawn current
 .param vr=1.1 iload=0

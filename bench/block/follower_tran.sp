@@ -7,7 +7,7 @@ ibias vdd vbn 10u
 rbias vdd vbn 10meg
 vref reference 0 pwl(0 1.1 28u 1.1 28.02u 0.9 30u 0.9 30.001u 1.3 33u 1.3 33.001u 0.9 36u 0.9 36.02u 1.1)
 rref reference vrefin 10k
-xbias vbn vbnc vbp vbpc vbnm vbpm vbpx vcg vcg2 vdd 0 bias
+xbias vbn vbn vbnc vbp vbpc vbnm vbpm vbpx vcg vcg2 vdd 0 bias
 
 * load follower A with the output load and step its current
 xa vrefin vret vret vbn vbnc vbp vbpc vdd 0 follower
