@@ -1,6 +1,7 @@
 # Bohlin build and sign-off
 
-CELLS := $(basename $(notdir $(wildcard xschem/*.toml)))
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+TABLES := $(basename $(notdir $(wildcard xschem/*.toml)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
@@ -9,8 +10,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 
 all: signoff
 
-# type out schematics from their device tables
-schematics: $(CELLS:%=xschem/%.sch)
+# type out the schematics that still have device tables; drawn ones have none
+schematics: $(TABLES:%=xschem/%.sch)
 
 xschem/%.sch: xschem/%.toml xschem/typeout.py
 	python3 xschem/typeout.py $<

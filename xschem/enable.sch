@@ -194,7 +194,9 @@ N 1180 -180 1200 -180 {lab=vdd}
 C {lab_pin.sym} 1200 -180 0 0 {name=l46 lab=vdd}
 N 1120 -180 1140 -180 {lab=good}
 C {lab_pin.sym} 1120 -180 2 0 {name=l47 lab=good}
-N 1180 -150 1180 -90 {lab=ah}
+N 1180 -150 1180 -120 {lab=ah}
+N 1180 -120 1180 -90 {lab=ah}
+C {lab_pin.sym} 1180 -120 0 0 {name=l220 lab=ah}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 -60 0 0 {name=MPA W=15 L=2 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0.019333 nrs=0.019333 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 T {vbp copy, 7.8 uA} 920 -110 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 -60 0 0 {name=MPAH W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -247,7 +249,8 @@ N 1560 -90 1560 -60 {lab=replica}
 N 1560 -60 1560 -30 {lab=replica}
 N 1560 -60 1600 -60 {lab=replica}
 N 1600 -60 1600 0 {lab=replica}
-N 1580 0 1600 0 {lab=replica}
+N 1560 0 1600 0 {lab=replica}
+C {lab_pin.sym} 1600 -60 0 0 {name=l219 lab=replica}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1540 0 0 0 {name=MPRI W=2 L=7 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 T {inner device in its own well at L = 7, run at about 2.5 times the quad's density so it needs the full-scale swing of z above vrefin} 1620 -20 0 0 0.2 0.2 {layer=8}
 N 1500 0 1520 0 {lab=vrefin}
@@ -274,7 +277,9 @@ N 1740 120 1760 120 {lab=disabled}
 C {lab_pin.sym} 1740 120 2 0 {name=l67 lab=disabled}
 N 1620 240 1640 240 {lab=hold}
 C {lab_pin.sym} 1620 240 2 0 {name=l68 lab=hold}
-N 1680 150 1680 210 {lab=rh}
+N 1680 150 1680 180 {lab=rh}
+N 1680 180 1680 210 {lab=rh}
+C {lab_pin.sym} 1680 180 0 0 {name=l221 lab=rh}
 N 1560 150 1560 170 {lab=vss}
 C {lab_pin.sym} 1560 170 1 0 {name=l69 lab=vss}
 N 1680 270 1680 290 {lab=vss}
@@ -316,8 +321,12 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2240 60 0 0 {name=MPG3 W=3 L=0.5 nf=1 mult=1
 T {three in series, three times the nfet width} 2290 -200 0 0 0.2 0.2 {layer=8}
 N 2260 -210 2260 -230 {lab=vdd}
 C {lab_pin.sym} 2260 -230 3 0 {name=l81 lab=vdd}
-N 2260 -150 2260 -90 {lab=g1}
-N 2260 -30 2260 30 {lab=g2}
+N 2260 -150 2260 -120 {lab=g1}
+N 2260 -120 2260 -90 {lab=g1}
+C {lab_pin.sym} 2260 -120 2 0 {name=l222 lab=g1}
+N 2260 -30 2260 0 {lab=g2}
+N 2260 0 2260 30 {lab=g2}
+C {lab_pin.sym} 2260 0 2 0 {name=l223 lab=g2}
 N 2260 -180 2280 -180 {lab=vdd}
 C {lab_pin.sym} 2280 -180 0 0 {name=l82 lab=vdd}
 N 2260 -60 2280 -60 {lab=vdd}
@@ -447,6 +456,7 @@ N 3660 -30 3660 0 {lab=lateb}
 N 3660 0 3660 30 {lab=lateb}
 N 3660 0 3740 0 {lab=lateb}
 N 3740 0 3740 70 {lab=lateb}
+C {lab_pin.sym} 3740 0 3 0 {name=l226 lab=lateb}
 N 3740 0 3800 0 {lab=lateb}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3740 100 0 0 {name=CL model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 N 3740 130 3740 150 {lab=vss}
@@ -482,7 +492,9 @@ N 4060 -120 4080 -120 {lab=late}
 C {lab_pin.sym} 4060 -120 2 0 {name=l130 lab=late}
 N 4060 0 4080 0 {lab=waiting}
 C {lab_pin.sym} 4060 0 2 0 {name=l131 lab=waiting}
-N 4120 -90 4120 -30 {lab=y1}
+N 4120 -90 4120 -60 {lab=y1}
+N 4120 -60 4120 -30 {lab=y1}
+C {lab_pin.sym} 4120 -60 2 0 {name=l224 lab=y1}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4100 180 0 0 {name=MNY1 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4220 180 0 0 {name=MNY2 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4340 180 0 0 {name=MNYK W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -547,7 +559,9 @@ N 4700 -60 4720 -60 {lab=readyb}
 C {lab_pin.sym} 4700 -60 2 0 {name=l149 lab=readyb}
 N 4700 60 4720 60 {lab=hold}
 C {lab_pin.sym} 4700 60 2 0 {name=l150 lab=hold}
-N 4760 -30 4760 30 {lab=b1}
+N 4760 -30 4760 0 {lab=b1}
+N 4760 0 4760 30 {lab=b1}
+C {lab_pin.sym} 4760 0 2 0 {name=l225 lab=b1}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4740 210 0 0 {name=MNB2 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4860 210 0 0 {name=MNB3 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 4760 90 4760 120 {lab=pass}
@@ -668,7 +682,9 @@ N 1160 830 1180 830 {lab=pass}
 C {lab_pin.sym} 1160 830 2 0 {name=l183 lab=pass}
 N 1220 830 1240 830 {lab=vss}
 C {lab_pin.sym} 1240 830 0 0 {name=l184 lab=vss}
-N 1220 860 1220 920 {lab=dfeed}
+N 1220 860 1220 890 {lab=dfeed}
+N 1220 890 1220 920 {lab=dfeed}
+C {lab_pin.sym} 1220 890 0 0 {name=l227 lab=dfeed}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 950 0 0 {name=MND W=10 L=2 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 T {10 uA feeder, as MN5} 1250 960 0 0 0.2 0.2 {layer=8}
 N 1160 950 1180 950 {lab=vbn}
