@@ -199,3 +199,81 @@ With the followers on transistors, the model filter's DC solution went through g
 landed with z1 1.2 V below vrq, where gm Vz - g3 Vz^3 folds back to zero, and the transient then
 stopped with a time step too small. The cubic now takes Vz bounded softly at 0.6 of its fold, so
 the output current rises with Vz everywhere and the operating point is unique.
+
+The enable's operating point from a 10 us transient
+---------------------------------------------------
+
+With the enable leaf in place, ngspice's transient fallback for the operating point (10 us by
+default) ended before the timer had run, so ``ready`` was still low or the output still settling
+when ``op`` returned. The ``ac`` bench read a DC gain of 0.50 at ff_hot and the operating point of
+a scratch deck read 2.28 uA of output at tt (``signoff sim --schematic`` on the working tree
+before commit 9305467). ``[spice] init`` of ``signoff/bohlin.toml`` now sets that transient to
+50 us.
+
+Trapezoidal ringing after the blanking switches
+-----------------------------------------------
+
+When the blanking first released the output, the output current alternated by about 3.8 uA from
+one time step to the next and the ringing had not died 17 us later (wake-up scratch deck at tt,
+same tree). It is the trapezoidal rule's undamped mode on the output's capacitor loop, excited by
+the switches' steps. Every simulation of ``signoff/bohlin.toml`` now uses Gear integration. The
+``thd`` bench reads -51.16 / -50.39 / -50.71 dB at tt / ss_cold / ff_hot on commit ee0aedd with
+the trapezoidal rule and -51.14 / -50.37 / -50.69 dB with the enable and Gear (commit 549a615,
+schematic).
+
+Unblanking onto vbpm
+--------------------
+
+A pass switch alone between ``vbpm`` and ``vbpx2`` dumped the charge of CDTA2's xp-half cascode
+gates into ``vbpm``, which also biases every xn cascode, and the output was still 16.8 uA off its
+settled value 1 us after ``ready`` rose at ff_hot (wake-up scratch deck, same tree). A copy of
+vbpm's diode with its own 10 uA feeder now brings ``vbpx2`` down, and the pass only trims the
+millivolts between the two diodes. The error 1 us after ``ready`` fell to 0.002 uA.
+
+Releasing the followers' tail and sink lines at good
+----------------------------------------------------
+
+Switching the followers' tail and sink lines on at ``good`` pulled ``vbp`` up by 35 mV and ``vbn``
+down by 170 mV through the gate charge of the follower devices, the detectors lost their margin,
+and ``good`` and ``hold`` oscillated, so ``ready`` never rose (same tree). The detectors now have
+hysteresis, and only the followers' cascode lines are switched, whose gates are small and which
+draw on ``vbncd`` and ``vbpc`` rather than on the lines the detectors watch.
+
+vret jumping as follower A wakes
+--------------------------------
+
+With the followers on the shared lines, their sinks woke before their tails and pulled ``vret``
+from its floating level down by up to 0.7 V in 70 ns. The ``iout`` pin follows ``vret`` through
+the load, and its capacitance of about 0.1 pF gave 1.0 to 1.4 uA at the pin while ``ready`` was
+low, on ``en`` and on the 100 us ramp (same tree). The followers' cascode lines are now held off
+until ``good``, ``vret`` and ``vrq`` are precharged to ``vrefin`` through long switches, and the
+precharge gate is driven by a weak inverter, whose slow edge couples little charge into ``vret``.
+A first precharge of W = 2, L = 0.5 snapped ``vret`` up from 0 V as the 1 us ramp passed 1.5 V and
+gave 0.87 uA at the pin, and was lengthened to L = 8.
+
+vbpx2 lagging a fast supply ramp
+--------------------------------
+
+On the 1 us ramp the pfet clamp of ``vbpx2`` conducts only from about 1.1 V. Until then
+``vbpx2`` lagged ``vdd`` by 0.4 V, then caught up in 50 ns and coupled 0.77 uA into ``iout``
+at ss_cold (same tree). ``vbpx2`` is now tied to ``vdd`` by 1.8 pF, which also keeps it steady
+when CDTA2's flip node collapses while blanked.
+
+A slow detector and stiff clamps when ibias is lost
+---------------------------------------------------
+
+The first bias-good detector compared 2 uA copies and tripped 0.27 us after the loss, by which
+time ``vbpm`` had risen and the output had reached -21 uA. Its successor tripped in 90 ns, but the
+clamps then switched the xp cascodes off in under a nanosecond and their gate-drain capacitance
+put -100 uA spikes into ``iout``, so ``loss_peak`` read 42 to 115 uA (``ibias_loss`` bench, same
+tree). The detector now compares 10 and 7.8 uA copies, the clamps are long devices that turn the
+xp copy off over tens of nanoseconds, and ``ready`` falls about 40 ns after the blanking. The
+peak is now 15.6 to 17.7 uA at the three corners.
+
+Disabled with a differential sense current
+------------------------------------------
+
+With 30 uA into ``inp`` and 10 uA into ``inn`` while disabled, ``inp`` rose to 4.1 V at tt, above
+vdd, because the n mirror sinks only ``inn``'s current from z1 and the rest had no path
+(``disabled_sense`` bench, same tree). A small nfet now sinks z1 while disabled. Enabled, it is
+off and leaks tens of picoamperes into z1.

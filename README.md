@@ -92,7 +92,15 @@ crossings`), and the block figures in `doc/design_notes.rst`.
 | `vret` | voltage out | vrefin at zero output | load return; sources and sinks the output current through an output impedance of 1.2 to 1.7 kOhm (`follower` bench) |
 | `vrefin` | voltage in | 1.1 V | reference for `vret` and the quads, taken through 10 kOhm in the benches |
 | `ibias` | current in | 10 uA sunk | the one bias current, constant over temperature |
+| `en` | logic in | vdd level, threshold near vdd/2 | high runs the filter; low turns the bias off, keeps `ibias` sunk and holds the output at zero |
+| `ready` | logic out | vdd level | high once the bias is good, the supply has its headroom and the filter has settled; the output is blanked while it is low |
 | `vdd`, `vss` | supply | 3.0 to 3.6 V | |
+
+Read the output only while `ready` is high. On `en`, on a supply ramp and after a loss of
+`ibias`, `ready` rises only after the output has settled, and the output stays within 0.5 uA of
+zero while `ready` is low. The output swings for about 0.6 us just after `ready` rises, so ignore
+its first microsecond. The enable and its figures are in `doc/design_notes.rst` (Enable and
+ready).
 
 Note that `vret` is not held exactly at `vrefin`. At 20 uA of output current it moves by 24 to
 34 mV (row `vret_shift`), so a comparator that reads the filtered current as a voltage must take
@@ -123,15 +131,15 @@ CI is `.ci/run`, which installs what it uses, runs `make test` and prints `signo
 ## Open items
 
 `signoff/pending` lists every row that is not met yet, with its best figure and reason, and every
-part that is not built yet: the gm trim, the leaf schematics drawn to show their topology, and the
-headroom of CDTA1's xp source cascode.
+part that is not built yet: the gm trim, the leaf schematics drawn to show their topology, the
+headroom of CDTA1's xp source cascode, and a smooth release of the output after `ready` rises.
 CI prints it at the end of every run.
 
 ## Sources
 
 | path | contents |
 |---|---|
-| `xschem/` | leaf cells: device tables (`*.toml`), the schematics typed out from them by `typeout.py` |
+| `xschem/` | leaf cells: device tables (`*.toml`), the schematics typed out from them by `typeout.py`, and the enable leaf, drawn by hand (`enable.sch`) |
 | `layout/` | Magic Tcl scripts that draw the quad and mirrors, and the picture script |
 | `model/` | the CDTA's Verilog-A model, its fitting bench and decks, and the model records |
 | `spice/` | `cdta.spice` and `bohlin.spice`, the hand-written levels above the leaves |
