@@ -21,7 +21,7 @@ meas tran ibias_v avg v(ibias) from=35u to=40u
 meas tran supply_v avg v(vdd) from=35u to=40u
 
 * current into the pin, and the ibias pin's room to either rail
-let supply_ua = 1e6*pin_a
+let supply_ua = 1e6*abs(pin_a)
 let iout_ua = 1e6*out_a
 let ibias_inside_v = min(ibias_v, supply_v - ibias_v)
 print supply_ua iout_ua ibias_inside_v

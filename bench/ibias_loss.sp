@@ -27,8 +27,8 @@ foreach difference 0 10u
   reset
   run
 
-  * ready's fall after the loss and its rise after the return; the output's transient after
-  * ready rises again belongs to the settling rows, so the peak is taken up to that rise
+  * ready's fall after the loss and its rise after the return; the blanked output is taken
+  * while ready is low, and the peak over the whole run from the loss on
   let io = 1e6*i(vmeas)
   let margin = v(ready) - 0.5*v(vdd)
   let t_fall = -1
@@ -46,7 +46,7 @@ foreach difference 0 10u
   else
     let ready_fall_us = 1e6*(t_fall - 40u)
     let blank_peak_ua = vecmax(abs(io)*(time gt t_fall)*(time lt t_back))
-    let peak_ua = vecmax(abs(io)*(time gt 40u)*(time lt t_back))
+    let peak_ua = vecmax(abs(io)*(time gt 40u))
   end
   print ready_fall_us blank_peak_ua peak_ua
 end

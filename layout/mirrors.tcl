@@ -19,7 +19,7 @@ array set gate_net {
     MDA da MDB db MSA da MSB db MFA da MFB db
     MDAC vbnm MDBC vbnm MSAC vbnx MSBC vbnm MFAC vbnm MFBC vbnm
     MPFA fa MPXA fa MPFB fb MPXB fb
-    MPFAC vbpm MPXAC vbpm MPFBC vbpx MPXBC vbpx
+    MPFAC vbpm MPXAC vbpm MPFBC vbpf MPXBC vbpx
 }
 array set drain_net {
     MDA nda MDB ndb MSA nsa MSB nsb MFA nfa MFB nfb
@@ -373,7 +373,7 @@ set nf $pcascode_fingers
 set ring_half [expr {$nf * ($pcascode_l + 0.29) / 2.0 + 0.145 + $ring_clear}]
 foreach half $halves {
     set s $sign($half)
-    set gate_xs {}
+    array unset gate_lines
     foreach device $pcascode_row($half) x0 $pcascode_x {
         place mirrors_pcascode $x0 [at $s $pcascode_d]
         set source $source_net($device)
@@ -401,7 +401,7 @@ foreach half $halves {
                 rect m1 $x [expr {$y - 0.115}] [expr {$x + $outer * ($pcascode_l + 0.29) / 2.0}] [expr {$y + 0.115}]
             } else {
                 via1 $x [at $s $pcascode_pad_inner]
-                lappend gate_xs $x
+                lappend gate_lines($gate_net($device)) $x
             }
         }
         set y1 [at $s $pcascode_ring_inner]
@@ -410,8 +410,10 @@ foreach half $halves {
             [on_grid [expr {$x0 + $ring_half}]]um [on_grid [expr {max($y1, $y2)}]]um
         sky130::mvnwell_draw
     }
-    strap [at $s $pcascode_pad_inner] $gate_xs
-    set gate_x($half,pcascode) $gate_xs
+    foreach gate [array names gate_lines] {
+        strap [at $s $pcascode_pad_inner] $gate_lines($gate)
+        set gate_x($half,$gate) $gate_lines($gate)
+    }
 }
 
 puts "mirrors: placing pfet flip bottoms"
@@ -520,8 +522,9 @@ proc between {xs} {
 }
 port_label vbnm m2 [between $gate_x(lower,vbnm)] [at -1 $ncascode_pad]
 port_label vbnx m2 [between $gate_x(upper,vbnx)] [at 1 $ncascode_pad]
-port_label vbpm m2 [between $gate_x(lower,pcascode)] [at -1 $pcascode_pad_inner]
-port_label vbpx m2 [between $gate_x(upper,pcascode)] [at 1 $pcascode_pad_inner]
+port_label vbpm m2 [between $gate_x(lower,vbpm)] [at -1 $pcascode_pad_inner]
+port_label vbpf m2 [between $gate_x(upper,vbpf)] [at 1 $pcascode_pad_inner]
+port_label vbpx m2 [between $gate_x(upper,vbpx)] [at 1 $pcascode_pad_inner]
 port_label vdd m1 0 [expr {[at -1 $flip_ring_outer] - 0.15}]
 port_label vss m1 [expr {-$vss_ring_x + 0.15}] 0
 

@@ -14,8 +14,8 @@ xenable en ready ibias vbn vbncd vbnc vbp vbpc vbpm vbpx vcg2 vbnm vbnx2 vbpx2 v
 
 * two CDTAs; both feedback outputs return to z1
 * CDTA1's xp half runs on vbpx and CDTA2's input on vcg2, the two lines set for the xp1 node
-xcdta1 inp inn z1 xp1 z1 vrq vbn vbnc vbp vbpc vbnm vbpm vbnm vbpx vcg vdd vss cdta_sense
-xcdta2 xp1 open2 z2 iout z1 vrq vbn vbnc vbp vbpc vbnm vbpm vbnx2 vbpx2 vcg2 vdd vss cdta_loop
+xcdta1 inp inn z1 xp1 z1 vrq vbn vbnc vbp vbpc vbnm vbpm vbnm vbpx vbpx vcg vdd vss cdta_sense
+xcdta2 xp1 open2 z2 iout z1 vrq vbn vbnc vbp vbpc vbnm vbpm vbnx2 vbpm vbpx2 vcg2 vdd vss cdta_loop
 
 * integrating capacitors, two 35 um units on z1 and seven on z2
 * C1/C2 = 2/7 sits below 1/2 so that the mirrors' excess phase lifts Q back to about 0.7

@@ -12,9 +12,10 @@ C {iopin.sym} 360 -180 0 0 {name=p4 lab=xn}
 C {iopin.sym} 480 -180 0 0 {name=p5 lab=vbnm}
 C {iopin.sym} 600 -180 0 0 {name=p6 lab=vbpm}
 C {iopin.sym} 720 -180 0 0 {name=p7 lab=vbnx}
-C {iopin.sym} 840 -180 0 0 {name=p8 lab=vbpx}
-C {iopin.sym} 960 -180 0 0 {name=p9 lab=vdd}
-C {iopin.sym} 1080 -180 0 0 {name=p10 lab=vss}
+C {iopin.sym} 840 -180 0 0 {name=p8 lab=vbpf}
+C {iopin.sym} 960 -180 0 0 {name=p9 lab=vbpx}
+C {iopin.sym} 1080 -180 0 0 {name=p10 lab=vdd}
+C {iopin.sym} 1200 -180 0 0 {name=p11 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MDA W=34 L=8.5 nf=2 mult=1 ad=4.93 as=9.86 pd=34.58 ps=69.16 nrd=0.00852941 nrs=0.00852941 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 20 -30 20 -50 {lab=nda}
 C {lab_pin.sym} 20 -50 3 0 {name=l0_d lab=nda}
@@ -148,13 +149,13 @@ T {flip diode at W/L 3, Vdsat 0.6 to 0.9 V at rest, which leaves the xp cascode 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 660 0 0 {name=MPFBC W=100 L=2 nf=8 mult=1 ad=14.5 as=18.125 pd=102.32 ps=127.9 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 440 690 440 710 {lab=fb}
 C {lab_pin.sym} 440 710 1 0 {name=l13_d lab=fb}
-N 400 660 370 660 {lab=vbpx}
-C {lab_pin.sym} 370 660 2 0 {name=l13_g lab=vbpx}
+N 400 660 370 660 {lab=vbpf}
+C {lab_pin.sym} 370 660 2 0 {name=l13_g lab=vbpf}
 N 440 630 440 610 {lab=pfb}
 C {lab_pin.sym} 440 610 3 0 {name=l13_s lab=pfb}
 N 440 660 480 660 {lab=pfb}
 C {lab_pin.sym} 480 660 0 0 {name=l13_b lab=pfb}
-T {wide for low Vdsat, own well at its source so vbpx leaves the bottom room; on vbpx with MPXBC so that MPFB and MPXB see one Vds} 490 700 0 0 0.2 0.2 {layer=8}
+T {wide for low Vdsat, own well at its source so its line leaves the bottom room; CDTA1 ties vbpf to vbpx so that MPFB and MPXB see one Vds} 490 700 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 660 0 0 {name=MPXB W=25.5 L=8.5 nf=2 mult=1 ad=3.6975 as=7.395 pd=26.08 ps=52.16 nrd=0.0113725 nrs=0.0113725 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 860 690 860 710 {lab=pxb}
 C {lab_pin.sym} 860 710 1 0 {name=l14_d lab=pxb}
@@ -174,7 +175,7 @@ N 1280 630 1280 610 {lab=pxb}
 C {lab_pin.sym} 1280 610 3 0 {name=l15_s lab=pxb}
 N 1280 660 1320 660 {lab=pxb}
 C {lab_pin.sym} 1320 660 0 0 {name=l15_b lab=pxb}
-T {cascode, matches MPFBC; on vbpx, set for xp1 in CDTA1 and for blanking in CDTA2} 1330 700 0 0 0.2 0.2 {layer=8}
+T {cascode, matches MPFBC; on vbpx, set for xp1 in CDTA1 and switched off to blank the output in CDTA2} 1330 700 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 880 0 0 {name=MPFA W=25.5 L=8.5 nf=2 mult=1 ad=3.6975 as=7.395 pd=26.08 ps=52.16 nrd=0.0113725 nrs=0.0113725 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 20 910 20 930 {lab=pfa}
 C {lab_pin.sym} 20 930 1 0 {name=l16_d lab=pfa}
