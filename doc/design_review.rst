@@ -4,7 +4,8 @@ Design review
 Findings DR1 to DR9 come from the review of the plan before any design work, and DR10 from a
 second reading of the plan and the specification, which was then checked here in simulation.
 DR11 to DR16 come from a review of the first cut as landed, and DR17 to DR21 from a review of the
-plan for the corners, the drawn core and the model.
+plan for the corners, the drawn core and the model. DR22 to DR35 come from a review of the landing
+that met the specification, and DR36 to DR40 from a review of the plan for the work after it.
 Each finding names the failing case, how serious it is, the fix taken, and the test or run of
 this project that covers it. Where a finding is covered only by a later part, the part is on
 ``signoff/pending``. Figures in the failing-case column are the review's estimates from the
@@ -173,7 +174,141 @@ plan, except where a bench is named.
    * - DR21
      - A core row on gm cannot see a capacitance-only extraction.
      - the core configuration checks nothing that the layout changes
-     - The core row is the excess phase from z to xp and to xn at 2 MHz, extracted, at every
-       corner, at most 24 degrees. The ratio and the overshoot row tolerate about one degree
-       more than the drawn core's 23 at ff_hot.
-     - row ``excess_phase`` of ``signoff/core.toml``
+     - The core rows hold the excess phase from z to xp and to xn at 2 MHz, extracted, at each
+       corner. They were first one row at 24 degrees, and are now the schematic's figure plus
+       0.5 degrees at each corner (DR26).
+     - rows ``excess_phase_tt``, ``excess_phase_ss_cold`` and ``excess_phase_ff_hot`` of
+       ``signoff/core.toml``
+   * - DR22
+     - CDTA2's input pfets kept their wells at vdd, which held xp1 at 1.7 to 2.2 V, so CDTA1's xp
+       source cascode MPXBC sat 158 mV under saturation at ss_cold and 347 mV under at slow,
+       125 C, 3.0 V. The output moved by up to 110 nA at zero input and by up to 341 nA per volt
+       of vdd.
+     - a current-limit threshold shift that moves with corner and supply
+     - xp1 has a budget of its own. CDTA2's input pfets sit in wells at their sources, CDTA2's
+       common gate is a line of its own (vcg2, a pfet diode referred to vdd), the xp half of
+       CDTA1's flip runs on a line of its own (vbpx), and the pfet flip bottoms are W/L 3 at the
+       same length, which keeps their offset. Attempts are in ``doc/failures.rst``.
+     - rows ``offset_nominal`` (within 0.05 uA) and ``psr_dc`` (at most 0.1 uA/V) at every
+       corner, ``dcgain`` bench, also run at the crossings; ``make headroom``, whose table is
+       ``doc/headroom.rst``
+   * - DR23
+     - CDTA2's mirror stack kept under 100 mV at full scale at the hot corners and crossings (flip
+       cascodes 48 to 59 mV, flip-diode cascodes 54 to 80 mV, nfet bottoms 91 to 101 mV).
+     - gain error and THD at full current
+     - The pfet cascodes are W = 100, the vbpm diode sets the split of the flip stack for the
+       full-scale current, and the vbnm step is 36 kOhm.
+     - ``make headroom``: every saturated device of the signal path, bias and followers at rest
+       and at +-20 uA, at the three corners and nine crossings
+   * - DR24
+     - The IP had no enable and no ready flag. On a supply ramp the output read up to -33 uA and
+       settled only 66 to 91 us in, and with ibias interrupted it reached +46 uA.
+     - a false current-limit trip, or a blind one during soft start
+     - The ``enable`` leaf (``xschem/enable.sch``) with pins ``en`` and ``ready``: the bias
+       switched off when disabled, a bias-good and a supply-good detector, a settle timer, and
+       the output blanked inside CDTA2's xp copy until ``ready`` rises. The unblanking itself
+       swings the output by 21 to 30 uA for about half a microsecond, which is open.
+     - rows ``disabled_supply``, ``disabled_ibias``, ``disabled_output``, ``disabled_inputs``,
+       ``wakeup_time``, ``wakeup_blank``, ``wakeup_settle``, ``ramp_fast_blank``,
+       ``ramp_fast_settle``, ``ramp_slow_blank``, ``ramp_slow_settle``, ``loss_ready``,
+       ``loss_blank`` and ``loss_peak`` at every corner; ``loss_peak`` and the unblanking
+       transient on ``signoff/pending``; the planted fault ``tests/faults/blank_on_enable.patch``
+   * - DR25
+     - The quad's tails were drawn in 6.25 um fingers against a 20 um reference, so extracted gm
+       was 1.6% above the schematic's.
+     - eats the gm window and the f3db margin
+     - Every matched group and its reference is drawn in fingers of one width, and the device
+       tables carry the same ``nf``: the tails and their reference MP1 in 5 um fingers, the
+       quad's pairs in 5 um fingers at L = 6.6 um, which brings gm back near 104 uS.
+     - rows ``gm_tt``, ``gm_ss_cold`` and ``gm_ff_hot`` of ``signoff/core.toml``, the
+       schematic's gm plus and minus 0.5% at each corner
+   * - DR26
+     - The core's one row moved by only 0.13 to 0.21 degrees with the whole layout, and the
+       layout fault rewired eight lines.
+     - the analog configuration checks connectivity only
+     - Per-corner limits at the schematic's lag plus 0.5 degrees, a row on the lag difference
+       between xp and xn, and a layout fault of one token (a cascode's drain on the wrong net).
+     - rows ``excess_phase_*`` and ``lag_difference`` of ``signoff/core.toml``; the fault
+       ``tests/faults/cascode_drain.patch``, which fails LVS
+   * - DR27
+     - Each quad dummy sat alone on a one-gate island, and the cascode rows had no dummies.
+     - a systematic ratio error from diffusion length
+     - Each quad well is one island with its dummies on the end source columns, and every row
+       of matched devices ends in dummies.
+     - the placement lists in ``layout/quad.tcl`` and ``layout/mirrors.tcl``, shown in
+       ``doc/design_notes.rst`` (Drawn core), and the layout pictures
+   * - DR28
+     - Matched nets ran on unequal tracks, and the quad script was a small generator.
+     - a phase difference between xp and xn
+     - The mirrors cell is a mirror image about its nfet bottom row, so each matched pair has
+       mirror-image tracks of equal length. ``layout/quad.tcl`` places explicit lists.
+     - row ``lag_difference``; the matched nets' extracted capacitances side by side in
+       ``doc/design_notes.rst`` (Drawn core)
+   * - DR29
+     - The model's pins sit at 0 V and its Rx is referred to vrq, so it misstates the output at zero input.
+     - the model misstates the offset
+     - Not done yet. It belongs to the model, schematic and datasheet work that follows.
+     - not built yet (``datasheet`` and ``drawn_schematics`` on ``signoff/pending`` where they apply)
+   * - DR30
+     - The model's cubic makes gm dip and its current never limits.
+     - wrong where the comparator trips
+     - Not done yet. It belongs to the model, schematic and datasheet work that follows.
+     - not built yet (``datasheet`` and ``drawn_schematics`` on ``signoff/pending`` where they apply)
+   * - DR31
+     - The model has no even-order term.
+     - the model THD map is optimistic
+     - Not done yet. It belongs to the model, schematic and datasheet work that follows.
+     - not built yet (``datasheet`` and ``drawn_schematics`` on ``signoff/pending`` where they apply)
+   * - DR32
+     - model_f3db holds only with the followers and bias on transistors, and the stop band reads too deep.
+     - the model needs the kit to run
+     - Not done yet. It belongs to the model, schematic and datasheet work that follows.
+     - not built yet (``datasheet`` and ``drawn_schematics`` on ``signoff/pending`` where they apply)
+   * - DR33
+     - The quad-length fault tests the circuit, not the model, and slips in the fit pass every test.
+     - the model's own faults go unseen
+     - Not done yet. It belongs to the model, schematic and datasheet work that follows.
+     - not built yet (``datasheet`` and ``drawn_schematics`` on ``signoff/pending`` where they apply)
+   * - DR34
+     - The datasheet gives two figures for one definition, and some figures name no run.
+     - the user reads figures that disagree
+     - Not done yet. It belongs to the model, schematic and datasheet work that follows.
+     - not built yet (``datasheet`` and ``drawn_schematics`` on ``signoff/pending`` where they apply)
+   * - DR35
+     - ``make`` rewrites tracked schematics, and the datasheet and crossings recipes are long shell.
+     - hard to carry on
+     - Not done yet. It belongs to the model, schematic and datasheet work that follows.
+     - not built yet (``datasheet`` and ``drawn_schematics`` on ``signoff/pending`` where they apply)
+   * - DR36
+     - A ready flag that waits only for ibias and a timer rises on a 100 us ramp while the output
+       still reads -28 uA.
+     - the false trip that DR24 is to remove
+     - A supply-good detector, a replica of the quad's tallest stack with its gate at vrefin,
+       ahead of the settle timer.
+     - rows ``ramp_slow_blank`` and ``ramp_slow_settle`` (and the 1 us ramp's) at every corner
+   * - DR37
+     - A shunt between iout and vret has no gate drive at the supply where the ramp's error
+       flows.
+     - the clamp fails on the ramp
+     - The output is blanked inside CDTA2's xp copy by switches whose sources sit on the rails,
+       asserted by default. The xn2 feedback is never switched.
+     - rows ``ramp_fast_blank`` and ``ramp_slow_blank``
+   * - DR38
+     - The bench's ibias source hangs on the same supply, so a disabled current read from vdd
+       counts at least 10 uA, and a filter that stops sinking ibias drives the pin high.
+     - the row cannot be met honestly
+     - The disabled current is read by an ammeter in the IP's own vdd pin, and the reference
+       diode sinks ibias in every mode.
+     - rows ``disabled_supply`` and ``disabled_ibias`` (``bench/disabled.sp``)
+   * - DR39
+     - An odd saturating model function pinned by its slope and limit has no free cubic term.
+     - the model THD row cannot be met
+     - Not done yet. It belongs to the model's next form.
+     - not built yet (the model work after this one)
+   * - DR40
+     - The core's rows would have been set before its redraw, and the enable would have been
+       typed from a table.
+     - rework and a 'done when' that cannot be met
+     - The core was redrawn once with its rows set on it, the bias lines were fixed before the
+       enable's switches, and the enable is drawn in xschem from the start.
+     - ``signoff/core.toml``; ``xschem/enable.sch``
