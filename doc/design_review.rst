@@ -133,7 +133,7 @@ plan, except where a bench is named.
      - f3db at a crossing after extraction
      - The crossings are run on the extracted core with the final ratio.
      - ``make crossings``, ``doc/crossings.rst``. The headroom it shows for CDTA1's xp source
-       cascode stays open (``xp1_headroom`` on ``signoff/pending``).
+       cascode was mended later (DR22).
    * - DR16
      - The xschem leaves are typed from device tables into a grid tied by labels, so no
        schematic shows its topology.

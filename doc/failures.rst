@@ -160,7 +160,7 @@ simulated and not kept. Tying CDTA2's input devices to their own wells lowers xp
 0.45 V but leaves CDTA2's input device 0.09 V from triode at ff_hot with z2 at its 1.25 V edge.
 Lowering vcg by 0.15 V for both differencers lowers xp1 by 0.13 V, which is not enough at ss_cold.
 The mend needs the xp cascode's gate on a line of its own together with a lower CDTA2 input, and
-it stays open (``xp1_headroom`` in ``signoff/pending``).
+it was left open then, and was mended later (see the xp1 note below).
 
 Longer nfet bottoms short of headroom at ff_hot
 -----------------------------------------------
@@ -339,3 +339,15 @@ With 30 uA into ``inp`` and 10 uA into ``inn`` while disabled, ``inp`` rose to 4
 vdd, because the n mirror sinks only ``inn``'s current from z1 and the rest had no path
 (``disabled_sense`` bench, same tree). A small nfet now sinks z1 while disabled. Enabled, it is
 off and leaks tens of picoamperes into z1.
+
+The output's swing when blanking ends
+-------------------------------------
+
+With the flip diode's cascode MPFBC on the same blanked gate pin as MPXBC, the flip node
+collapsed while the output was blanked, and the output swung by 26 to 36 uA when ``ready`` rose
+(a copy of the ``wakeup`` bench that writes its waveforms, commit 549a615, schematic). MPFBC was
+given a gate pin of its own, tied to ``vbpm`` in CDTA2, so the flip diode runs while blanked. The
+swing fell only to 21 to 30 uA after a loss of ``ibias`` (``ibias_loss`` bench, commit d32dc2d,
+schematic), because the copy's own inner nodes pxb and nsa still run to the rails while its
+cascodes are off. Row ``loss_peak`` is open until the copy's current is steered into a dump
+cascode while blanked rather than cut.

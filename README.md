@@ -36,52 +36,56 @@ rather than 1/2 and the response stays close to a Butterworth.
 
 ## Results
 
-The datasheet, with its curves and the table of every row at every corner, is `doc/datasheet.rst`.
-Every figure below is from `signoff run signoff/bohlin.toml` (signoff 1.6c) of commit 51f28fe, whose
-transistor figures equal those of commit 2f3b9a5, in which the quad and mirrors of both CDTAs run
-from their drawn and extracted layouts (capacitance only) and every other block from its xschem
-schematic with junction areas. Corners: tt is typical at 3.3 V and 27 C, ss_cold is slow at 3.0 V
-and -40 C with high resistors and capacitors, ff_hot is fast at 3.6 V and 125 C with low resistors
-and capacitors.
+Every figure below is from `signoff run signoff/bohlin.toml` (signoff 1.6c) in the CI run of
+commit b46f149 on a clean clone, in which the quad and mirrors of both CDTAs run from their drawn
+and extracted layouts (capacitance only) and every other block, the enable included, from its
+xschem schematic with junction areas. signoff labels every row of this configuration "on the
+schematic"; the run's `cells.spice` shows the two drawn cells extracted. Corners: tt is typical
+at 3.3 V and 27 C, ss_cold is slow at 3.0 V and -40 C with high resistors and capacitors, ff_hot
+is fast at 3.6 V and 125 C with low resistors and capacitors. The datasheet, `doc/datasheet.rst`,
+is still of commit 0c09b89 and is rebuilt with the model work.
 
-| row | limit | tt | ss_cold | ff_hot | from | model (tt / ss_cold / ff_hot) |
-|---|---|---|---|---|---|---|
-| function_tt: start-up and full-scale step, worst error (%) | at most 3 | 0.162 | | | extracted core | |
-| function: the same at every corner (%) | at most 3 | 0.162 | 0.154 | 0.182 | extracted core | |
-| f3db (MHz) | 1.4 to 2.8 | 1.943 | 1.786 | 2.155 | extracted core | 1.926 / 1.775 / 2.130 |
-| dc_gain | 0.98 to 1.02 | 0.9984 | 0.9984 | 0.9981 | extracted core | 0.9983 / 0.9986 / 0.9979 |
-| offset_sigma, 40 seeds (uA) | at most 0.4 | 0.335 | | | extracted core | |
-| cm_change (uA) | at most 0.2 | 0.0020 | 0.0044 | 0.0014 | extracted core | |
-| thd (dB) | -150 to -40 | -52.0 | -51.2 | -51.6 | extracted core | -52.7 / -51.7 / -52.4 |
-| follower_pm, worst of four loops (degrees) | at least 55 | 66.1 | 67.6 | 64.3 | extracted core | |
-| power (mW) | at most 5 | 2.57 | | | extracted core | |
-| model_f3db: model against transistors (%) | at most 5 | 0.81 | 0.58 | 1.14 | model and extracted core | the model reads low at all three |
-| thd_stretch (dB) | -150 to -50 | -52.0 | -51.2 | -51.6 | extracted core, met | |
-| offset_sigma_stretch, 40 seeds (uA) | at most 0.2 | 0.335 | | | extracted core, missed | |
-
-The model column is from the `model` bench of the same run, which fits the Verilog-A model at each
-corner from the block benches and runs the filter on it (see `doc/design_notes.rst`, Verilog-A
-model).
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| function_tt, function: start-up and full-scale step, worst error (%) | at most 3 | 0.158 | 0.143 | 0.183 |
+| f3db (MHz) | 1.4 to 2.8 | 1.985 | 1.821 | 2.203 |
+| dc_gain | 0.98 to 1.02 | 0.9984 | 0.9986 | 0.9980 |
+| offset_sigma, 40 seeds (uA) | at most 0.4 | 0.252 | | |
+| cm_change (uA) | at most 0.2 | 0.0019 | 0.0040 | 0.0014 |
+| thd (dB) | -150 to -40 | -51.2 | -50.4 | -50.7 |
+| follower_pm, worst of four loops (degrees) | at least 55 | 66.1 | 67.6 | 64.4 |
+| power (mW) | at most 5 | 2.67 | | |
+| model_f3db: model against transistors (%) | at most 5 | 0.84 | 0.68 | 1.21 |
+| thd_stretch (dB) | -150 to -50 | -51.2 | -50.4 | -50.7 |
+| offset_sigma_stretch, 40 seeds (uA), missed | at most 0.2 | 0.252 | | |
 
 Rows that the specification does not hold but this project adds:
 
-| row | limit | tt | ss_cold | ff_hot | from |
-|---|---|---|---|---|---|
-| peak: peaking of Iout/Iin (dB) | at most 0.2 | 0 | 0 | 0.043 | extracted core |
-| overshoot: full-scale step (%) | at most 6 | 1.93 | 0.77 | 4.65 | extracted core |
-| offset_sigma_extremes, 200 seeds (uA) | at most 0.4 | | 0.333 | 0.253 | extracted core |
-| offset_gain: each offset sample's own gain | 0.9 to 1.1 | 0.995 to 1.002 | | | extracted core, 40 seeds |
-| offset_z1, offset_z2: z nodes at zero input (V) | 0.85 to 1.25 | 1.092 to 1.110 | | | extracted core, 40 seeds |
-| offset_vrq, offset_vret: follower outputs at zero input (V) | 1.0 to 1.2 | 1.097 to 1.104 | | | extracted core, 40 seeds |
-| vret_shift: vret moved by +-20 uA of output current (mV) | at most 40 | 28.2 | 24.5 | 34.4 | extracted core |
-| excess_phase: lag from z to xp and xn at 2 MHz, `signoff/core.toml` (degrees) | at most 24 | 18.6 | 15.9 | 22.7 | extracted core |
-| model_gm_tt, model_gm_ss_cold, model_gm_ff_hot: fitted gm (uS) | 101.8 to 107.5, 113.0 to 119.3, 91.0 to 96.1 | 103.9 | 115.3 | 92.8 | model, fitted on the extracted core |
-| model_alphap1, model_alphan1, model_alphap2: fitted current gains | 0.995 to 1.005 | 0.999985 | 0.999963 | 0.999984 | model, least of three |
-| model_fg1, model_fg2: two equal poles of quad and mirrors (MHz) | 9 to 16 | 12.2 | 14.4 | 10.0 | model, fitted on the extracted core |
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| peak: peaking of Iout/Iin (dB) | at most 0.2 | 0 | 0 | 0.089 |
+| overshoot: full-scale step (%) | at most 6 | 2.31 | 0.96 | 5.42 |
+| offset_sigma_extremes, 200 seeds (uA) | at most 0.4 | | 0.301 | 0.226 |
+| vret_shift: vret moved by +-20 uA of output current (mV) | at most 40 | 28.1 | 24.4 | 34.4 |
+| offset_nominal: output at zero input, nominal devices, input-referred (uA) | -0.05 to 0.05 | 0.0017 | -0.0022 | 0.0065 |
+| psr_dc: output per volt of vdd at DC (uA/V) | at most 0.1 | 0.0088 | 0.0109 | 0.0090 |
+| model_gm (uS), one window a corner | 101.8 to 107.5, 113.0 to 119.3, 91.0 to 96.1 | 104.5 | 115.8 | 93.7 |
+| model_fg1, model_fg2: two equal poles of quad and mirrors (MHz) | 9 to 16 | 12.0 | 14.0 | 9.8 |
+| disabled_supply: current at the IP's own vdd pin, en low (uA) | at most 1 | 0.0013 | 0.0010 | 0.0098 |
+| wakeup_time: en rising to ready (us) | at most 20 | 13.0 | 13.1 | 14.0 |
+| wakeup_blank, ramp_fast_blank, ramp_slow_blank: output while ready is low (uA) | at most 0.5 | 0.188 | 0.405 | 0.194 |
+| wakeup_settle, ramp_fast_settle, ramp_slow_settle: from 1 us after ready (uA) | at most 0.2 | 0.006 | 0.001 | 0.006 |
+| loss_ready: ibias lost to ready falling (us) | at most 1 | 0.090 | 0.092 | 0.092 |
+| loss_blank: output while ready is low after ibias is lost (uA) | at most 2 | 0.61 | 0.08 | 0.79 |
+| loss_peak: largest output after ibias is lost (uA), missed and open | at most 20 | 28.3 | 26.0 | 29.6 |
 
-Over 200 seeds at tt the offset is 0.294 uA sigma on the extracted core (`make offset200`). The
-crossings of the supply, temperature and passive ranges are in `doc/crossings.rst` (`make
-crossings`), and the block figures in `doc/design_notes.rst`.
+The drawn core's own configuration, `signoff/core.toml`, holds extracted gm within 0.5% of the
+schematic's at each corner (104.5 / 115.8 / 93.7 uS), the excess phase within 0.5 degrees of the
+schematic's (19.08 / 16.32 / 23.10 degrees), and the lag difference between xp and xn under
+0.5 degrees (0.17 to 0.20), with SIGNOFF PASS in the same CI run. Every saturated device keeps
+100 mV or more over Vdsat at rest and at +-20 uA at the three corners and nine crossings
+(`make headroom`, `doc/headroom.rst`, schematic, least 112 mV). The block figures are in
+`doc/design_notes.rst`.
 
 ## Ports
 
@@ -98,8 +102,8 @@ crossings`), and the block figures in `doc/design_notes.rst`.
 
 Read the output only while `ready` is high. On `en`, on a supply ramp and after a loss of
 `ibias`, `ready` rises only after the output has settled, and the output stays within 0.5 uA of
-zero while `ready` is low. The output swings for about 0.6 us just after `ready` rises, so ignore
-its first microsecond. The enable and its figures are in `doc/design_notes.rst` (Enable and
+zero while `ready` is low. The output swings by up to 30 uA for about 0.6 us just after `ready`
+rises, so ignore its first microsecond. The enable and its figures are in `doc/design_notes.rst` (Enable and
 ready).
 
 Note that `vret` is not held exactly at `vrefin`. At 20 uA of output current it moves by 24 to
@@ -122,6 +126,7 @@ in `signoff/pending`.
 | `make test` | runs the tests, then `signoff run` on every configuration in `signoff/` (the filter and its drawn core) |
 | `make blocks` | runs the block testbenches at the three corners through `signoff sim` (not part of CI) |
 | `make crossings` | runs every row at the crossings of the specification's ranges and writes `doc/crossings.rst` (not part of CI) |
+| `make headroom` | runs the headroom bench at the three corners and the crossings and writes `doc/headroom.rst` (not part of CI) |
 | `make offset200` | runs the offset bench over 200 seeds at tt and writes `doc/offset_200.rst` (not part of CI) |
 | `make pictures` | draws the layout pictures in `doc/` |
 | `make datasheet` | runs the datasheet testbenches and the model records, and rebuilds the curves, fragments and table of `doc/datasheet.rst` from the last `make signoff` (not part of CI) |
@@ -132,7 +137,7 @@ CI is `.ci/run`, which installs what it uses, runs `make test` and prints `signo
 
 `signoff/pending` lists every row that is not met yet, with its best figure and reason, and every
 part that is not built yet: the gm trim, the leaf schematics drawn to show their topology, the
-headroom of CDTA1's xp source cascode, and a smooth release of the output after `ready` rises.
+datasheet's rebuild, and a smooth release of the output after `ready` rises (row `loss_peak`).
 CI prints it at the end of every run.
 
 ## Sources
