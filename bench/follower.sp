@@ -7,7 +7,7 @@ xsources vdd vrefin vbn bench_sources
 xbias vbn vbn vbnc vbp vbpc vbnm vbpm vbpx vcg vcg2 vdd 0 bias
 
 * load follower A with the output load, drawn from a node that stands in for the xp2 mirror
-xa vrefin inma vret vbn vbnc vbp vbpc vdd 0 follower
+xa vrefin inma vret vbn vbnc vbp vbpc vbpc vdd 0 follower
 lbreaka vret inma 1g
 cbreaka inma stima 1
 vstima stima 0 dc 0 ac 0
@@ -18,7 +18,7 @@ rmirror iout 0 20meg
 cmirror iout 0 200f
 
 * load follower B with the quad reference gates, drawn as one 1 pF MIM (two quads measure 0.93 to 1.0 pF)
-xb vrefin inmb vrq vbn vbnc vbp vbpc vdd 0 follower
+xb vrefin inmb vrq vbn vbnc vbp vbpc vbpc vdd 0 follower
 lbreakb vrq inmb 1g
 cbreakb inmb stimb 1
 vstimb stimb 0 dc 0 ac 0
@@ -27,17 +27,24 @@ xgates vrq 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1
 .control
 set num_threads=1
 
+* solve each operating point by Newton iteration and stepping before any transient, since a
+* transient from rest cannot settle the loop's 1 GH inductor and 1 F capacitor; reset restores
+* the configuration's transient, so it is set again after every reset
+optran 1 1 1 100n 50u 0
+
 * read vret idle, with 20 uA drawn and with 20 uA pushed
 op
 let vret_now = v(vret)
 set vret_idle = $&vret_now
 alterparam iload=20u
 reset
+optran 1 1 1 100n 50u 0
 op
 let vret_now = v(vret)
 set vret_sink = $&vret_now
 alterparam iload=-20u
 reset
+optran 1 1 1 100n 50u 0
 op
 let vret_now = v(vret)
 set vret_source = $&vret_now
@@ -54,6 +61,7 @@ echo "zout_ohm = $&zout"
 foreach load 20u -20u
   alterparam iload=$load
   reset
+  optran 1 1 1 100n 50u 0
   alter vstima acmag=1
   alter vstimb acmag=0
   ac dec 40 10 2g

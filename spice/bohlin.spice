@@ -31,7 +31,7 @@ xc2f z2 vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 mf=1
 xc2g z2 vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 mf=1
 
 * followers: A returns the output load, B holds the quads' reference gates
-xfollowera vrefin vret vret vbn vbncf vbp vbpcf vdd vss follower
-xfollowerb vrefin vrq vrq vbn vbncf vbp vbpcf vdd vss follower
+xfollowera vrefin vret vret vbn vbncf vbp vbpcf vbpc vdd vss follower
+xfollowerb vrefin vrq vrq vbn vbncf vbp vbpcf vbpc vdd vss follower
 
 .ends bohlin

@@ -177,67 +177,77 @@ C {lab_pin.sym} 1280 610 3 0 {name=l15_s lab=vdd}
 N 1280 660 1320 660 {lab=vdd}
 C {lab_pin.sym} 1320 660 0 0 {name=l15_b lab=vdd}
 T {CDTA2's common gate, referred to vdd like vbpx so that xp1 stays between the xp cascode's floor and the z2 swing at every corner, with no resistor spread} 1330 700 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/res_high_po.sym} 0 880 0 0 {name=R1 W=0.69 L=100 model=res_high_po spiceprefix=X mult=1}
-N 0 850 0 830 {lab=vcg}
-C {lab_pin.sym} 0 830 3 0 {name=l16_p lab=vcg}
-N 0 910 0 930 {lab=vss}
-C {lab_pin.sym} 0 930 1 0 {name=l16_m lab=vss}
-N -20 880 -50 880 {lab=vss}
-C {lab_pin.sym} -50 880 2 0 {name=l16_b lab=vss}
-T {about 50 kOhm, so vcg sits near 0.5 V and the sense inputs near 1.9 V} 70 920 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/res_high_po.sym} 420 880 0 0 {name=R2 W=0.69 L=72 model=res_high_po spiceprefix=X mult=1}
-N 420 850 420 830 {lab=vbnm}
-C {lab_pin.sym} 420 830 3 0 {name=l17_p lab=vbnm}
-N 420 910 420 930 {lab=vbnmd}
-C {lab_pin.sym} 420 930 1 0 {name=l17_m lab=vbnmd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 880 0 0 {name=MP9 W=340 L=10 nf=34 mult=1 ad=49.3 as=52.2 pd=349.86 ps=370.44 nrd=0.000852941 nrs=0.000852941 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+N 20 910 20 930 {lab=vdd}
+C {lab_pin.sym} 20 930 1 0 {name=l16_d lab=vdd}
+N -20 880 -50 880 {lab=vbp}
+C {lab_pin.sym} -50 880 2 0 {name=l16_g lab=vbp}
+N 20 850 20 830 {lab=vdd}
+C {lab_pin.sym} 20 830 3 0 {name=l16_s lab=vdd}
+N 20 880 60 880 {lab=vdd}
+C {lab_pin.sym} 60 880 0 0 {name=l16_b lab=vdd}
+T {about 10 pF from vbp to vdd, a gate in inversion: vbp must follow vdd at 1 to 2 MHz, where the diode's own conductance is short of the line's capacitance to vss, or every pfet source on it passes the ripple} 70 920 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/res_high_po.sym} 420 880 0 0 {name=R1 W=0.69 L=100 model=res_high_po spiceprefix=X mult=1}
+N 420 850 420 830 {lab=vcg}
+C {lab_pin.sym} 420 830 3 0 {name=l17_p lab=vcg}
+N 420 910 420 930 {lab=vss}
+C {lab_pin.sym} 420 930 1 0 {name=l17_m lab=vss}
 N 400 880 370 880 {lab=vss}
 C {lab_pin.sym} 370 880 2 0 {name=l17_b lab=vss}
-T {about 36 kOhm; this fixed step keeps vbnm from rising with temperature as fast as a long diode alone would, and leaves the nfet mirror bottoms 0.1 V at full current at ff_hot and 3.0 V} 490 920 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 840 880 0 0 {name=Cwire_vbn value=20f m=1}
-N 840 850 840 830 {lab=vbn}
-C {lab_pin.sym} 840 830 3 0 {name=l18_net lab=vbn}
-N 840 910 840 930 {lab=vss}
-C {lab_pin.sym} 840 930 1 0 {name=l18_ground lab=vss}
-T {line to every nfet source gate} 910 920 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 1260 880 0 0 {name=Cwire_vbp value=20f m=1}
-N 1260 850 1260 830 {lab=vbp}
-C {lab_pin.sym} 1260 830 3 0 {name=l19_net lab=vbp}
+T {about 50 kOhm, so vcg sits near 0.5 V and the sense inputs near 1.9 V} 490 920 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/res_high_po.sym} 840 880 0 0 {name=R2 W=0.69 L=72 model=res_high_po spiceprefix=X mult=1}
+N 840 850 840 830 {lab=vbnm}
+C {lab_pin.sym} 840 830 3 0 {name=l18_p lab=vbnm}
+N 840 910 840 930 {lab=vbnmd}
+C {lab_pin.sym} 840 930 1 0 {name=l18_m lab=vbnmd}
+N 820 880 790 880 {lab=vss}
+C {lab_pin.sym} 790 880 2 0 {name=l18_b lab=vss}
+T {about 36 kOhm; this fixed step keeps vbnm from rising with temperature as fast as a long diode alone would, and leaves the nfet mirror bottoms 0.1 V at full current at ff_hot and 3.0 V} 910 920 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 1260 880 0 0 {name=Cwire_vbn value=20f m=1}
+N 1260 850 1260 830 {lab=vbn}
+C {lab_pin.sym} 1260 830 3 0 {name=l19_net lab=vbn}
 N 1260 910 1260 930 {lab=vss}
 C {lab_pin.sym} 1260 930 1 0 {name=l19_ground lab=vss}
-T {line to every pfet source gate} 1330 920 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 0 1100 0 0 {name=Cwire_vbnc value=15f m=1}
-N 0 1070 0 1050 {lab=vbnc}
-C {lab_pin.sym} 0 1050 3 0 {name=l20_net lab=vbnc}
+T {line to every nfet source gate} 1330 920 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 0 1100 0 0 {name=Cwire_vbp value=20f m=1}
+N 0 1070 0 1050 {lab=vbp}
+C {lab_pin.sym} 0 1050 3 0 {name=l20_net lab=vbp}
 N 0 1130 0 1150 {lab=vss}
 C {lab_pin.sym} 0 1150 1 0 {name=l20_ground lab=vss}
-T {cascode line} 70 1140 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 420 1100 0 0 {name=Cwire_vbpc value=15f m=1}
-N 420 1070 420 1050 {lab=vbpc}
-C {lab_pin.sym} 420 1050 3 0 {name=l21_net lab=vbpc}
+T {line to every pfet source gate} 70 1140 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 420 1100 0 0 {name=Cwire_vbnc value=15f m=1}
+N 420 1070 420 1050 {lab=vbnc}
+C {lab_pin.sym} 420 1050 3 0 {name=l21_net lab=vbnc}
 N 420 1130 420 1150 {lab=vss}
 C {lab_pin.sym} 420 1150 1 0 {name=l21_ground lab=vss}
 T {cascode line} 490 1140 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 840 1100 0 0 {name=Cwire_vbnm value=15f m=1}
-N 840 1070 840 1050 {lab=vbnm}
-C {lab_pin.sym} 840 1050 3 0 {name=l22_net lab=vbnm}
+C {capa.sym} 840 1100 0 0 {name=Cwire_vbpc value=15f m=1}
+N 840 1070 840 1050 {lab=vbpc}
+C {lab_pin.sym} 840 1050 3 0 {name=l22_net lab=vbpc}
 N 840 1130 840 1150 {lab=vss}
 C {lab_pin.sym} 840 1150 1 0 {name=l22_ground lab=vss}
-T {mirror cascode line} 910 1140 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 1260 1100 0 0 {name=Cwire_vbpm value=15f m=1}
-N 1260 1070 1260 1050 {lab=vbpm}
-C {lab_pin.sym} 1260 1050 3 0 {name=l23_net lab=vbpm}
+T {cascode line} 910 1140 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 1260 1100 0 0 {name=Cwire_vbnm value=15f m=1}
+N 1260 1070 1260 1050 {lab=vbnm}
+C {lab_pin.sym} 1260 1050 3 0 {name=l23_net lab=vbnm}
 N 1260 1130 1260 1150 {lab=vss}
 C {lab_pin.sym} 1260 1150 1 0 {name=l23_ground lab=vss}
 T {mirror cascode line} 1330 1140 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 0 1320 0 0 {name=Cwire_vbpx value=15f m=1}
-N 0 1290 0 1270 {lab=vbpx}
-C {lab_pin.sym} 0 1270 3 0 {name=l24_net lab=vbpx}
+C {capa.sym} 0 1320 0 0 {name=Cwire_vbpm value=15f m=1}
+N 0 1290 0 1270 {lab=vbpm}
+C {lab_pin.sym} 0 1270 3 0 {name=l24_net lab=vbpm}
 N 0 1350 0 1370 {lab=vss}
 C {lab_pin.sym} 0 1370 1 0 {name=l24_ground lab=vss}
-T {xp cascode line} 70 1360 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 420 1320 0 0 {name=Cwire_vcg2 value=15f m=1}
-N 420 1290 420 1270 {lab=vcg2}
-C {lab_pin.sym} 420 1270 3 0 {name=l25_net lab=vcg2}
+T {mirror cascode line} 70 1360 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 420 1320 0 0 {name=Cwire_vbpx value=15f m=1}
+N 420 1290 420 1270 {lab=vbpx}
+C {lab_pin.sym} 420 1270 3 0 {name=l25_net lab=vbpx}
 N 420 1350 420 1370 {lab=vss}
 C {lab_pin.sym} 420 1370 1 0 {name=l25_ground lab=vss}
-T {loop-side common-gate line} 490 1360 0 0 0.2 0.2 {layer=8}
+T {xp cascode line} 490 1360 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 840 1320 0 0 {name=Cwire_vcg2 value=15f m=1}
+N 840 1290 840 1270 {lab=vcg2}
+C {lab_pin.sym} 840 1270 3 0 {name=l26_net lab=vcg2}
+N 840 1350 840 1370 {lab=vss}
+C {lab_pin.sym} 840 1370 1 0 {name=l26_ground lab=vss}
+T {loop-side common-gate line} 910 1360 0 0 0.2 0.2 {layer=8}

@@ -58,8 +58,8 @@ T {matches MN3, so both bottoms see the same Vds} 1330 40 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 220 0 0 {name=MP1 W=360 L=12 nf=4 mult=1 ad=52.2 as=78.3 pd=361.16 ps=541.74 nrd=0.000805556 nrs=0.000805556 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 20 250 20 270 {lab=biasp}
 C {lab_pin.sym} 20 270 1 0 {name=l4_d lab=biasp}
-N -20 220 -50 220 {lab=vbp}
-C {lab_pin.sym} -50 220 2 0 {name=l4_g lab=vbp}
+N -20 220 -50 220 {lab=vbpl}
+C {lab_pin.sym} -50 220 2 0 {name=l4_g lab=vbpl}
 N 20 190 20 170 {lab=vdd}
 C {lab_pin.sym} 20 170 3 0 {name=l4_s lab=vdd}
 N 20 220 60 220 {lab=vdd}
@@ -68,8 +68,8 @@ T {25 uA p bias for p down to -20 uA, large for matching} 70 260 0 0 0.2 0.2 {la
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 220 0 0 {name=MP2 W=360 L=12 nf=4 mult=1 ad=52.2 as=78.3 pd=361.16 ps=541.74 nrd=0.000805556 nrs=0.000805556 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 440 250 440 270 {lab=biasn}
 C {lab_pin.sym} 440 270 1 0 {name=l5_d lab=biasn}
-N 400 220 370 220 {lab=vbp}
-C {lab_pin.sym} 370 220 2 0 {name=l5_g lab=vbp}
+N 400 220 370 220 {lab=vbpl}
+C {lab_pin.sym} 370 220 2 0 {name=l5_g lab=vbpl}
 N 440 190 440 170 {lab=vdd}
 C {lab_pin.sym} 440 170 3 0 {name=l5_s lab=vdd}
 N 440 220 480 220 {lab=vdd}
@@ -115,55 +115,63 @@ C {lab_pin.sym} 440 390 3 0 {name=l9_s lab=n}
 N 440 440 480 440 {lab=n}
 C {lab_pin.sym} 480 440 0 0 {name=l9_b lab=n}
 T {open n input, matched to MP5} 490 480 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/res_high_po.sym} 840 440 0 0 {name=R1 W=10 L=100 model=res_high_po spiceprefix=X mult=1}
-N 840 410 840 390 {lab=sourcein}
-C {lab_pin.sym} 840 390 3 0 {name=l10_p lab=sourcein}
-N 840 470 840 490 {lab=vss}
-C {lab_pin.sym} 840 490 1 0 {name=l10_m lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 840 440 0 0 {name=R3 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+N 840 410 840 390 {lab=vbp}
+C {lab_pin.sym} 840 390 3 0 {name=l10_p lab=vbp}
+N 840 470 840 490 {lab=vbpl}
+C {lab_pin.sym} 840 490 1 0 {name=l10_m lab=vbpl}
 N 820 440 790 440 {lab=vss}
 C {lab_pin.sym} 790 440 2 0 {name=l10_b lab=vss}
-T {3.3 kOhm, about 0.08 to 0.1 V, wide to match} 910 480 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/res_high_po.sym} 1260 440 0 0 {name=R2 W=10 L=100 model=res_high_po spiceprefix=X mult=1}
-N 1260 410 1260 390 {lab=sourceout}
-C {lab_pin.sym} 1260 390 3 0 {name=l11_p lab=sourceout}
+T {about 90 kOhm, with the gates about 100 kHz, so 1 to 2 MHz is cut tenfold or more while the bias still wakes within about 2 us} 910 480 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/res_high_po.sym} 1260 440 0 0 {name=R1 W=10 L=100 model=res_high_po spiceprefix=X mult=1}
+N 1260 410 1260 390 {lab=sourcein}
+C {lab_pin.sym} 1260 390 3 0 {name=l11_p lab=sourcein}
 N 1260 470 1260 490 {lab=vss}
 C {lab_pin.sym} 1260 490 1 0 {name=l11_m lab=vss}
 N 1240 440 1210 440 {lab=vss}
 C {lab_pin.sym} 1210 440 2 0 {name=l11_b lab=vss}
-T {matched to R1} 1330 480 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 0 660 0 0 {name=Cwire_z value=20f m=1}
-N 0 630 0 610 {lab=z}
-C {lab_pin.sym} 0 610 3 0 {name=l12_net lab=z}
+T {3.3 kOhm, about 0.08 to 0.1 V, wide to match} 1330 480 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/res_high_po.sym} 0 660 0 0 {name=R2 W=10 L=100 model=res_high_po spiceprefix=X mult=1}
+N 0 630 0 610 {lab=sourceout}
+C {lab_pin.sym} 0 610 3 0 {name=l12_p lab=sourceout}
 N 0 690 0 710 {lab=vss}
-C {lab_pin.sym} 0 710 1 0 {name=l12_ground lab=vss}
-T {z line to the capacitor and quad} 70 700 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 420 660 0 0 {name=Cwire_p value=20f m=1}
-N 420 630 420 610 {lab=p}
-C {lab_pin.sym} 420 610 3 0 {name=l13_net lab=p}
+C {lab_pin.sym} 0 710 1 0 {name=l12_m lab=vss}
+N -20 660 -50 660 {lab=vss}
+C {lab_pin.sym} -50 660 2 0 {name=l12_b lab=vss}
+T {matched to R1} 70 700 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 420 660 0 0 {name=Cwire_z value=20f m=1}
+N 420 630 420 610 {lab=z}
+C {lab_pin.sym} 420 610 3 0 {name=l13_net lab=z}
 N 420 690 420 710 {lab=vss}
 C {lab_pin.sym} 420 710 1 0 {name=l13_ground lab=vss}
-T {line from CDTA1} 490 700 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 840 660 0 0 {name=Cwire_n value=5f m=1}
-N 840 630 840 610 {lab=n}
-C {lab_pin.sym} 840 610 3 0 {name=l14_net lab=n}
+T {z line to the capacitor and quad} 490 700 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 840 660 0 0 {name=Cwire_p value=20f m=1}
+N 840 630 840 610 {lab=p}
+C {lab_pin.sym} 840 610 3 0 {name=l14_net lab=p}
 N 840 690 840 710 {lab=vss}
 C {lab_pin.sym} 840 710 1 0 {name=l14_ground lab=vss}
-T {open pin stub} 910 700 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 1260 660 0 0 {name=Cwire_mirror value=5f m=1}
-N 1260 630 1260 610 {lab=mirror}
-C {lab_pin.sym} 1260 610 3 0 {name=l15_net lab=mirror}
+T {line from CDTA1} 910 700 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 1260 660 0 0 {name=Cwire_n value=5f m=1}
+N 1260 630 1260 610 {lab=n}
+C {lab_pin.sym} 1260 610 3 0 {name=l15_net lab=n}
 N 1260 690 1260 710 {lab=vss}
 C {lab_pin.sym} 1260 710 1 0 {name=l15_ground lab=vss}
-T {mirror gate line} 1330 700 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 0 880 0 0 {name=Cwire_sourcein value=3f m=1}
-N 0 850 0 830 {lab=sourcein}
-C {lab_pin.sym} 0 830 3 0 {name=l16_net lab=sourcein}
+T {open pin stub} 1330 700 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 0 880 0 0 {name=Cwire_mirror value=5f m=1}
+N 0 850 0 830 {lab=mirror}
+C {lab_pin.sym} 0 830 3 0 {name=l16_net lab=mirror}
 N 0 910 0 930 {lab=vss}
 C {lab_pin.sym} 0 930 1 0 {name=l16_ground lab=vss}
-T {local} 70 920 0 0 0.2 0.2 {layer=8}
-C {capa.sym} 420 880 0 0 {name=Cwire_sourceout value=3f m=1}
-N 420 850 420 830 {lab=sourceout}
-C {lab_pin.sym} 420 830 3 0 {name=l17_net lab=sourceout}
+T {mirror gate line} 70 920 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 420 880 0 0 {name=Cwire_sourcein value=3f m=1}
+N 420 850 420 830 {lab=sourcein}
+C {lab_pin.sym} 420 830 3 0 {name=l17_net lab=sourcein}
 N 420 910 420 930 {lab=vss}
 C {lab_pin.sym} 420 930 1 0 {name=l17_ground lab=vss}
 T {local} 490 920 0 0 0.2 0.2 {layer=8}
+C {capa.sym} 840 880 0 0 {name=Cwire_sourceout value=3f m=1}
+N 840 850 840 830 {lab=sourceout}
+C {lab_pin.sym} 840 830 3 0 {name=l18_net lab=sourceout}
+N 840 910 840 930 {lab=vss}
+C {lab_pin.sym} 840 930 1 0 {name=l18_ground lab=vss}
+T {local} 910 920 0 0 0.2 0.2 {layer=8}

@@ -11,7 +11,7 @@ xbias vbn vbn vbnc vbp vbpc vbnm vbpm vbpx vcg vcg2 vdd 0 bias
 .param vr=1.1 iload=0
 vref reference 0 {vr}
 rref reference vrefin 10k
-xa vrefin vret vret vbn vbnc vbp vbpc vdd 0 follower
+xa vrefin vret vret vbn vbnc vbp vbpc vbpc vdd 0 follower
 xload iout vret output_load
 iload iout 0 {iload}
 rmirror iout 0 20meg
@@ -22,12 +22,12 @@ vcm cm 0 1.1
 vdiff inpg cm {vdiff}
 vhold hold 0 1.1
 vamm hold outg 0
-xg inpg cm outg vbn vbnc vbp vbpc vdd 0 follower
+xg inpg cm outg vbn vbnc vbp vbpc vbpc vdd 0 follower
 
 * close follower B with no load, for the input range
 vsweep refb 0 1.1
 rrefb refb vinb 10k
-xb vinb vrq vrq vbn vbnc vbp vbpc vdd 0 follower
+xb vinb vrq vrq vbn vbnc vbp vbpc vbpc vdd 0 follower
 
 .control
 set num_threads=1

@@ -10,14 +10,14 @@ rref reference vrefin 10k
 xbias vbn vbn vbnc vbp vbpc vbnm vbpm vbpx vcg vcg2 vdd 0 bias
 
 * load follower A with the output load and step its current
-xa vrefin vret vret vbn vbnc vbp vbpc vdd 0 follower
+xa vrefin vret vret vbn vbnc vbp vbpc vbpc vdd 0 follower
 xload iout vret output_load
 iload iout 0 pwl(0 0 20u 0 20.02u 40u 23u 40u 23.02u -40u 26u -40u 26.02u 0)
 rmirror iout 0 20meg
 cmirror iout 0 200f
 
 * load follower B with the quad reference gates, drawn as one 1 pF MIM (two quads measure 0.93 to 1.0 pF)
-xb vrefin vrq vrq vbn vbnc vbp vbpc vdd 0 follower
+xb vrefin vrq vrq vbn vbnc vbp vbpc vbpc vdd 0 follower
 xgates vrq 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mf=1
 
 .control
