@@ -13,8 +13,9 @@ xbias ibias vbn vbncd vbp vbpc vbnm vbpm vbpx vcg vcg2 vdd vss bias
 xenable en ready ibias vbn vbncd vbnc vbp vbpc vbpm vbpx vcg2 vbnm vbnx2 vbpx2 vbncf vbpcf vrefin vret vrq z1 vdd vss enable
 
 * two CDTAs; both feedback outputs return to z1
-* CDTA1's xp half runs on vbpx and CDTA2's input on vcg2, the two lines set for the xp1 node
-xcdta1 inp inn z1 xp1 z1 vrq vbn vbnc vbp vbpc vbnm vbpm vbnm vbpx vbpx vcg vdd vss cdta_sense
+* CDTA1's whole flip runs on vbpx and CDTA2's input on vcg2, the two lines set for the xp1 node.
+* Both halves of CDTA1's flip carry the full AC current at 1 to 2 MHz, so they share one line.
+xcdta1 inp inn z1 xp1 z1 vrq vbn vbnc vbp vbpc vbnm vbpx vbnm vbpx vbpx vcg vdd vss cdta_sense
 xcdta2 xp1 open2 z2 iout z1 vrq vbn vbnc vbp vbpc vbnm vbpm vbnx2 vbpm vbpx2 vcg2 vdd vss cdta_loop
 
 * integrating capacitors, two 35 um units on z1 and seven on z2

@@ -156,8 +156,8 @@ N 440 630 440 610 {lab=vdd}
 C {lab_pin.sym} 440 610 3 0 {name=l13_s lab=vdd}
 N 440 660 480 660 {lab=vdd}
 C {lab_pin.sym} 480 660 0 0 {name=l13_b lab=vdd}
-T {strong-inversion diode for the xn-side mirror cascodes and all of CDTA2's, so it tracks the W/L 3 pfet flip bottoms; W sets their split of the stack with the cascodes at full current} 490 700 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 660 0 0 {name=MP7 W=3.4 L=5 nf=1 mult=1 ad=0.986 as=0.986 pd=7.38 ps=7.38 nrd=0.0852941 nrs=0.0852941 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {strong-inversion diode for all of CDTA2's mirror cascodes, so it tracks the W/L 3 pfet flip bottoms; W sets their split of the stack with the cascodes at full current} 490 700 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 660 0 0 {name=MP7 W=3.04 L=5 nf=1 mult=1 ad=0.8816 as=0.8816 pd=6.66 ps=6.66 nrd=0.0953947 nrs=0.0953947 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 860 690 860 710 {lab=vbpx}
 C {lab_pin.sym} 860 710 1 0 {name=l14_d lab=vbpx}
 N 820 660 790 660 {lab=vbpx}
@@ -166,8 +166,8 @@ N 860 630 860 610 {lab=vdd}
 C {lab_pin.sym} 860 610 3 0 {name=l14_s lab=vdd}
 N 860 660 900 660 {lab=vdd}
 C {lab_pin.sym} 900 660 0 0 {name=l14_b lab=vdd}
-T {diode of CDTA1's xp-side cascodes: sits closer to vdd than vbpm, because CDTA1's flip bottoms carry no full-scale current at DC, and the room goes to xp1} 910 700 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 660 0 0 {name=MP8 W=2.3 L=5 nf=1 mult=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 nrd=0.126087 nrs=0.126087 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {diode of CDTA1's whole flip, both halves and the xp cascode: a full-scale sine at 1 to 2 MHz swings the flip currents by 11 to 16 uA, and W splits each stack between bottom and cascode at those peaks} 910 700 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 660 0 0 {name=MP8 W=2.21 L=5 nf=1 mult=1 ad=0.6409 as=0.6409 pd=5 ps=5 nrd=0.131222 nrs=0.131222 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 1280 690 1280 710 {lab=vcg2}
 C {lab_pin.sym} 1280 710 1 0 {name=l15_d lab=vcg2}
 N 1240 660 1210 660 {lab=vcg2}
@@ -176,7 +176,7 @@ N 1280 630 1280 610 {lab=vdd}
 C {lab_pin.sym} 1280 610 3 0 {name=l15_s lab=vdd}
 N 1280 660 1320 660 {lab=vdd}
 C {lab_pin.sym} 1320 660 0 0 {name=l15_b lab=vdd}
-T {CDTA2's common gate, referred to vdd like vbpx so that xp1 stays between the xp cascode's floor and the z2 swing at every corner, with no resistor spread} 1330 700 0 0 0.2 0.2 {layer=8}
+T {CDTA2's common gate, referred to vdd like vbpx so that xp1 rides with CDTA1's xp stack; W leaves MP5 0.1 V over z2 at full scale at slow and fast, 125 C and 3.0 V, where the node is tightest} 1330 700 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/res_high_po.sym} 0 880 0 0 {name=R1 W=0.69 L=100 model=res_high_po spiceprefix=X mult=1}
 N 0 850 0 830 {lab=vcg}
 C {lab_pin.sym} 0 830 3 0 {name=l16_p lab=vcg}

@@ -15,7 +15,7 @@ C {iopin.sym} 720 -180 0 0 {name=p7 lab=vbpc}
 C {iopin.sym} 840 -180 0 0 {name=p8 lab=vcg}
 C {iopin.sym} 960 -180 0 0 {name=p9 lab=vdd}
 C {iopin.sym} 1080 -180 0 0 {name=p10 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MN1 W=240 L=12 nf=3 mult=1 ad=46.4 as=46.4 pd=321.16 ps=321.16 nrd=0.00120833 nrs=0.00120833 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MN1 W=480 L=12 nf=6 mult=1 ad=69.6 as=92.8 pd=481.74 ps=642.32 nrd=0.000604167 nrs=0.000604167 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 20 -30 20 -50 {lab=bottomin}
 C {lab_pin.sym} 20 -50 3 0 {name=l0_d lab=bottomin}
 N -20 0 -50 0 {lab=mirror}
@@ -24,8 +24,8 @@ N 20 30 20 50 {lab=sourcein}
 C {lab_pin.sym} 20 50 1 0 {name=l0_s lab=sourcein}
 N 20 0 60 0 {lab=vss}
 C {lab_pin.sym} 60 0 0 0 {name=l0_b lab=vss}
-T {mirror diode carrying bias only, so large and slow} 70 40 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 0 0 0 {name=MN2 W=240 L=12 nf=3 mult=1 ad=46.4 as=46.4 pd=321.16 ps=321.16 nrd=0.00120833 nrs=0.00120833 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {mirror diode carrying bias only, so large and slow; twice the width at the 52 uA bias keeps its Vdsat near 0.2 V} 70 40 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 0 0 0 {name=MN2 W=480 L=12 nf=6 mult=1 ad=69.6 as=92.8 pd=481.74 ps=642.32 nrd=0.000604167 nrs=0.000604167 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 440 -30 440 -50 {lab=bottomout}
 C {lab_pin.sym} 440 -50 3 0 {name=l1_d lab=bottomout}
 N 400 0 370 0 {lab=mirror}
@@ -35,7 +35,7 @@ C {lab_pin.sym} 440 50 1 0 {name=l1_s lab=sourceout}
 N 440 0 480 0 {lab=vss}
 C {lab_pin.sym} 480 0 0 0 {name=l1_b lab=vss}
 T {mirror copy, matched to MN1} 490 40 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 0 0 0 {name=MN3 W=120 L=1 nf=1 mult=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 nrd=0.00241667 nrs=0.00241667 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 0 0 0 {name=MN3 W=240 L=1 nf=2 mult=1 ad=34.8 as=69.6 pd=240.58 ps=481.16 nrd=0.00120833 nrs=0.00120833 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 860 -30 860 -50 {lab=mirror}
 C {lab_pin.sym} 860 -50 3 0 {name=l2_d lab=mirror}
 N 820 0 790 0 {lab=vbnc}
@@ -45,7 +45,7 @@ C {lab_pin.sym} 860 50 1 0 {name=l2_s lab=bottomin}
 N 860 0 900 0 {lab=vss}
 C {lab_pin.sym} 900 0 0 0 {name=l2_b lab=vss}
 T {wide, so the bottoms get headroom for R1 and R2} 910 40 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 0 0 0 {name=MN4 W=120 L=1 nf=1 mult=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 nrd=0.00241667 nrs=0.00241667 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 0 0 0 {name=MN4 W=240 L=1 nf=2 mult=1 ad=34.8 as=69.6 pd=240.58 ps=481.16 nrd=0.00120833 nrs=0.00120833 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 1280 -30 1280 -50 {lab=z}
 C {lab_pin.sym} 1280 -50 3 0 {name=l3_d lab=z}
 N 1240 0 1210 0 {lab=vbnc}
@@ -55,7 +55,7 @@ C {lab_pin.sym} 1280 50 1 0 {name=l3_s lab=bottomout}
 N 1280 0 1320 0 {lab=vss}
 C {lab_pin.sym} 1320 0 0 0 {name=l3_b lab=vss}
 T {matches MN3, so both bottoms see the same Vds} 1330 40 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 220 0 0 {name=MP1 W=360 L=12 nf=4 mult=1 ad=52.2 as=78.3 pd=361.16 ps=541.74 nrd=0.000805556 nrs=0.000805556 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 220 0 0 {name=MP1 W=810 L=12 nf=9 mult=1 ad=130.5 as=130.5 pd=902.9 ps=902.9 nrd=0.000358025 nrs=0.000358025 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 20 250 20 270 {lab=biasp}
 C {lab_pin.sym} 20 270 1 0 {name=l4_d lab=biasp}
 N -20 220 -50 220 {lab=vbp}
@@ -64,8 +64,8 @@ N 20 190 20 170 {lab=vdd}
 C {lab_pin.sym} 20 170 3 0 {name=l4_s lab=vdd}
 N 20 220 60 220 {lab=vdd}
 C {lab_pin.sym} 60 220 0 0 {name=l4_b lab=vdd}
-T {25 uA p bias for p down to -20 uA, large for matching} 70 260 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 220 0 0 {name=MP2 W=360 L=12 nf=4 mult=1 ad=52.2 as=78.3 pd=361.16 ps=541.74 nrd=0.000805556 nrs=0.000805556 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {52 uA p bias at tt, 49 to 54 uA over the corners: xp1 sinks up to 33 uA at 2 MHz, and MP5 must stay on under it; 90 um fingers as before, and L = 12 holds the pair's share of the offset near 0.08 uA} 70 260 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 220 0 0 {name=MP2 W=810 L=12 nf=9 mult=1 ad=130.5 as=130.5 pd=902.9 ps=902.9 nrd=0.000358025 nrs=0.000358025 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 440 250 440 270 {lab=biasn}
 C {lab_pin.sym} 440 270 1 0 {name=l5_d lab=biasn}
 N 400 220 370 220 {lab=vbp}
@@ -75,7 +75,7 @@ C {lab_pin.sym} 440 170 3 0 {name=l5_s lab=vdd}
 N 440 220 480 220 {lab=vdd}
 C {lab_pin.sym} 480 220 0 0 {name=l5_b lab=vdd}
 T {n bias, matched to MP1} 490 260 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 220 0 0 {name=MP3 W=50 L=2 nf=1 mult=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 220 0 0 {name=MP3 W=100 L=2 nf=2 mult=1 ad=14.5 as=29 pd=100.58 ps=201.16 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 860 250 860 270 {lab=p}
 C {lab_pin.sym} 860 270 1 0 {name=l6_d lab=p}
 N 820 220 790 220 {lab=vbpc}
@@ -84,8 +84,8 @@ N 860 190 860 170 {lab=biasp}
 C {lab_pin.sym} 860 170 3 0 {name=l6_s lab=biasp}
 N 860 220 900 220 {lab=vdd}
 C {lab_pin.sym} 900 220 0 0 {name=l6_b lab=vdd}
-T {unit-density cascode for vbpc} 910 260 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 220 0 0 {name=MP4 W=50 L=2 nf=1 mult=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {unit-density cascode for vbpc at 52 uA} 910 260 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 220 0 0 {name=MP4 W=100 L=2 nf=2 mult=1 ad=14.5 as=29 pd=100.58 ps=201.16 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 1280 250 1280 270 {lab=n}
 C {lab_pin.sym} 1280 270 1 0 {name=l7_d lab=n}
 N 1240 220 1210 220 {lab=vbpc}
@@ -94,8 +94,8 @@ N 1280 190 1280 170 {lab=biasn}
 C {lab_pin.sym} 1280 170 3 0 {name=l7_s lab=biasn}
 N 1280 220 1320 220 {lab=vdd}
 C {lab_pin.sym} 1320 220 0 0 {name=l7_b lab=vdd}
-T {unit-density cascode for vbpc} 1330 260 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 440 0 0 {name=MP5 W=160 L=1 nf=2 mult=1 ad=23.2 as=46.4 pd=160.58 ps=321.16 nrd=0.0018125 nrs=0.0018125 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {unit-density cascode for vbpc at 52 uA} 1330 260 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 440 0 0 {name=MP5 W=320 L=1 nf=4 mult=1 ad=46.4 as=69.6 pd=321.16 ps=481.74 nrd=0.00090625 nrs=0.00090625 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 20 470 20 490 {lab=z}
 C {lab_pin.sym} 20 490 1 0 {name=l8_d lab=z}
 N -20 440 -50 440 {lab=vcg}
@@ -104,8 +104,8 @@ N 20 410 20 390 {lab=p}
 C {lab_pin.sym} 20 390 3 0 {name=l8_s lab=p}
 N 20 440 60 440 {lab=p}
 C {lab_pin.sym} 60 440 0 0 {name=l8_b lab=p}
-T {p input from xp1, in its own well at its source so that xp1 sits low enough for CDTA1's xp cascode} 70 480 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 440 0 0 {name=MP6 W=160 L=1 nf=2 mult=1 ad=23.2 as=46.4 pd=160.58 ps=321.16 nrd=0.0018125 nrs=0.0018125 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {p input from xp1, in its own well at its source; wide, so that xp1 sits low for CDTA1's xp stack while MP5's own Vdsat above z2 stays small} 70 480 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 440 0 0 {name=MP6 W=320 L=1 nf=4 mult=1 ad=46.4 as=69.6 pd=321.16 ps=481.74 nrd=0.00090625 nrs=0.00090625 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 440 470 440 490 {lab=mirror}
 C {lab_pin.sym} 440 490 1 0 {name=l9_d lab=mirror}
 N 400 440 370 440 {lab=vcg}
@@ -115,15 +115,15 @@ C {lab_pin.sym} 440 390 3 0 {name=l9_s lab=n}
 N 440 440 480 440 {lab=n}
 C {lab_pin.sym} 480 440 0 0 {name=l9_b lab=n}
 T {open n input, matched to MP5} 490 480 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/res_high_po.sym} 840 440 0 0 {name=R1 W=10 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 840 440 0 0 {name=R1 W=10 L=60 model=res_high_po spiceprefix=X mult=1}
 N 840 410 840 390 {lab=sourcein}
 C {lab_pin.sym} 840 390 3 0 {name=l10_p lab=sourcein}
 N 840 470 840 490 {lab=vss}
 C {lab_pin.sym} 840 490 1 0 {name=l10_m lab=vss}
 N 820 440 790 440 {lab=vss}
 C {lab_pin.sym} 790 440 2 0 {name=l10_b lab=vss}
-T {3.3 kOhm, about 0.08 to 0.1 V, wide to match} 910 480 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/res_high_po.sym} 1260 440 0 0 {name=R2 W=10 L=100 model=res_high_po spiceprefix=X mult=1}
+T {about 2 kOhm, about 0.1 V at 52 uA, wide to match} 910 480 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/res_high_po.sym} 1260 440 0 0 {name=R2 W=10 L=60 model=res_high_po spiceprefix=X mult=1}
 N 1260 410 1260 390 {lab=sourceout}
 C {lab_pin.sym} 1260 390 3 0 {name=l11_p lab=sourceout}
 N 1260 470 1260 490 {lab=vss}
