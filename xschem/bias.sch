@@ -167,7 +167,7 @@ C {lab_pin.sym} 860 610 3 0 {name=l14_s lab=vdd}
 N 860 660 900 660 {lab=vdd}
 C {lab_pin.sym} 900 660 0 0 {name=l14_b lab=vdd}
 T {diode of CDTA1's whole flip, both halves and the xp cascode: a full-scale sine at 1 to 2 MHz swings the flip currents by 11 to 16 uA, and W splits each stack between bottom and cascode at those peaks} 910 700 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 660 0 0 {name=MP8 W=2.21 L=5 nf=1 mult=1 ad=0.6409 as=0.6409 pd=5 ps=5 nrd=0.131222 nrs=0.131222 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 660 0 0 {name=MP8 W=2.2 L=5 nf=1 mult=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 nrd=0.131818 nrs=0.131818 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 1280 690 1280 710 {lab=vcg2}
 C {lab_pin.sym} 1280 710 1 0 {name=l15_d lab=vcg2}
 N 1240 660 1210 660 {lab=vcg2}
