@@ -115,14 +115,14 @@ C {lab_pin.sym} 440 390 3 0 {name=l9_s lab=n}
 N 440 440 480 440 {lab=n}
 C {lab_pin.sym} 480 440 0 0 {name=l9_b lab=n}
 T {open n input, matched to MP5} 490 480 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/res_high_po.sym} 840 440 0 0 {name=R3 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 840 440 0 0 {name=R3 W=0.35 L=33 model=res_high_po spiceprefix=X mult=1}
 N 840 410 840 390 {lab=vbp}
 C {lab_pin.sym} 840 390 3 0 {name=l10_p lab=vbp}
 N 840 470 840 490 {lab=vbpl}
 C {lab_pin.sym} 840 490 1 0 {name=l10_m lab=vbpl}
 N 820 440 790 440 {lab=vss}
 C {lab_pin.sym} 790 440 2 0 {name=l10_b lab=vss}
-T {about 90 kOhm, with the gates about 100 kHz, so 1 to 2 MHz is cut tenfold or more while the bias still wakes within about 2 us} 910 480 0 0 0.2 0.2 {layer=8}
+T {about 30 kOhm, a pole near 140 kHz with the gates, so 1 to 2 MHz is cut sevenfold or more; at 90 kOhm the bias still drifted 0.3 uA of output 1 us after ready at ss_cold} 910 480 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/res_high_po.sym} 1260 440 0 0 {name=R1 W=10 L=60 model=res_high_po spiceprefix=X mult=1}
 N 1260 410 1260 390 {lab=sourcein}
 C {lab_pin.sym} 1260 390 3 0 {name=l11_p lab=sourcein}
