@@ -23,8 +23,8 @@ xdut p n z vbn vbnc vbp vbpc vcg2 vddcell 0 differencer_loop
 .control
 set num_threads=1
 
-* solve the operating point by Newton iteration and stepping before any transient, since a
-* transient from rest cannot settle the loop's 1 GH inductor and 1 F capacitor
+* find the operating point by Newton iteration and stepping, which take each source at its DC
+* value; with the configuration's transient operating point this bench reads a collapsed gain
 optran 1 1 1 100n 50u 0
 set noaskquit
 

@@ -37,10 +37,6 @@ xdut2 sp2 sn2 z2 vbn vbnc vbp vbpc vcg vdd 0 differencer_sense
 
 .control
 set num_threads=1
-
-* solve the operating point by Newton iteration and stepping before any transient, since a
-* transient from rest cannot settle the loop's 1 GH inductor and 1 F capacitor
-optran 1 1 1 100n 50u 0
 set noaskquit
 
 * Take the operating point at zero input

@@ -25,10 +25,6 @@ vxn xn 0 {vxnhold} ac 0
 .control
 set num_threads=1
 
-* solve the operating point by Newton iteration and stepping before any transient, since a
-* transient from rest cannot settle the loop's 1 GH inductor and 1 F capacitor
-optran 1 1 1 100n 50u 0
-
 * Measure the transfer from v to xp and xn
 ac dec 40 1k 1g
 let v = v(inp) - v(inm)
