@@ -6,6 +6,9 @@ second reading of the plan and the specification, which was then checked here in
 DR11 to DR16 come from a review of the first cut as landed, and DR17 to DR21 from a review of the
 plan for the corners, the drawn core and the model. DR22 to DR35 come from a review of the landing
 that met the specification, and DR36 to DR40 from a review of the plan for the work after it.
+DR44 and DR45 come from a review of the headroom, redrawn core and enable landing, which drove
+the filter at full scale at 1 and 2 MHz; its other findings belong to the ready and mirrors work
+and are added with it.
 Each finding names the failing case, how serious it is, the fix taken, and the test or run of
 this project that covers it. Where a finding is covered only by a later part, the part is on
 ``signoff/pending``. Figures in the failing-case column are the review's estimates from the
@@ -283,8 +286,8 @@ plan, except where a bench is named.
      - A ready flag that waits only for ibias and a timer rises on a 100 us ramp while the output
        still reads -28 uA.
      - the false trip that DR24 is to remove
-     - A supply-good detector, a replica of the quad's tallest stack with its gate at vrefin,
-       ahead of the settle timer.
+     - A supply-good detector, a replica of the quad's tallest stack with its gate at the quads'
+       reference level (vret, since DR45), ahead of the settle timer.
      - rows ``ramp_slow_blank`` and ``ramp_slow_settle`` (and the 1 us ramp's) at every corner
    * - DR37
      - A shunt between iout and vret has no gate drive at the supply where the ramp's error
@@ -312,3 +315,25 @@ plan, except where a bench is named.
      - The core was redrawn once with its rows set on it, the bias lines were fixed before the
        enable's switches, and the enable is drawn in xschem from the start.
      - ``signoff/core.toml``; ``xschem/enable.sch``
+   * - DR44
+     - CDTA2's p input was biased at 25 uA, but near f0 CDTA1's xp output carries the whole input
+       (z1 is a band-pass node). With a 20 uA peak sine at 2 MHz, xp1 swung 0.61 to 2.74 V at tt,
+       MP5 left saturation by 474 mV and THD fell to -24.1 dB; the rectified mean output moved
+       by +0.33 uA at fast, 125 C, 3.0 V.
+     - a threshold shift in step with the inductor ripple
+     - CDTA2's input biased at 52 uA (at least 48.7 uA at every corner), MP5 twice as wide, vbpx
+       and vcg2 set for the AC swing, and CDTA1's whole flip on vbpx. xp1's devices keep 100 mV
+       at 1 MHz, but the mirror stacks at z1 and the quad's tail miss at 2 MHz and at the hot
+       3.0 V crossings at 1 MHz, listed as ``headroom_ac``.
+     - row ``ripple_mean`` at every corner (``bench/ripple.sp``); ``make headroom`` with its 1 and
+       2 MHz states (``doc/headroom.rst``)
+   * - DR45
+     - The output per volt of vdd was 1.06 uA/V at 1 MHz and 2.25 at 2 MHz at tt, 120 to 280 times
+       the DC figure.
+     - 100 mV of switching ripple moves the threshold by 0.1 to 0.22 uA
+     - The path was traced node by node (design notes, Supply rejection): CDTA2's differencer
+       bias gates behind a resistor, a 10 pF gate on vbp, the followers' tails cascoded, their
+       nfet cascode line held by a gate, and the supply-good replica's gate moved from vrefin to
+       vret.
+     - rows ``psr_1mhz`` and ``psr_2mhz`` at every corner (``bench/psr.sp``); the
+       ``supply_path`` block bench

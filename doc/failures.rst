@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each failure met while the first cut was built, with its cause and its fix. Every figure here is
-from the schematic, in the bench or block bench that the note names, as the circuit stood then.
+Each failure met while the design was built, with its cause and its fix. Every figure here is
+from the bench or block bench that the note names, as the circuit stood then, on the schematic
+unless the note says that the core was extracted.
 
 Mirror bottoms starved of headroom
 ----------------------------------
@@ -351,3 +352,69 @@ swing fell only to 21 to 30 uA after a loss of ``ibias`` (``ibias_loss`` bench, 
 schematic), because the copy's own inner nodes pxb and nsa still run to the rails while its
 cascodes are off. Row ``loss_peak`` is open until the copy's current is steered into a dump
 cascode while blanked rather than cut.
+
+CDTA2's input under the full AC current
+---------------------------------------
+
+Biasing CDTA2's common-gate input at 45 uA and more took several tries, each run with the
+``headroom`` bench on the schematic at the commits between 8c5f7c5 and 38a3561.
+
+- The bias pair MP1/MP2 at W = 720 gave only 43.3 uA at ff_hot, so it went to 810 (52 uA at tt).
+- The n mirror at W = 240 with its 3.3 kOhm resistors left MN2 88 mV at ss_cold. At W = 480 with
+  2 kOhm it keeps 163 mV.
+- The new bias on the old lines left CDTA1's MPXB with 11 mV at 2 MHz at tt and -23 mV at ff_hot.
+- vbpx and vcg2 moved (MP7 W = 3.1, MP8 W = 2.15) without rewiring left CDTA1's MPXBC 99 mV at DC
+  and 86 mV at 1 MHz at ss_cold, and CDTA1's MPFAC 57 mV at 1 MHz at fast, 125 C, 3.0 V with high
+  passives. CDTA1's whole flip was then put on vbpx.
+- With that rewiring (MP7 3.17, MP8 2.14) every DC margin held 102 mV or more, but MPFA kept only
+  59 mV at 2 MHz at tt. Widening MP5 to 320 um pulled MP5's own floor to 81 mV at slow, 125 C,
+  3.0 V, and MP7 and MP8 were set again at 3.04 and 2.20.
+
+The last of these is the present circuit. Its 1 MHz margins miss at the four hot 3.0 V crossings
+and its 2 MHz margins at every corner, all in the mirror stacks at z1 and the quad's tail (see
+the design notes' Headroom section).
+
+Recentring vbnm for the z1 swing
+--------------------------------
+
+The nfet stacks that sink into z1 run short at the bottom of z1's swing at 1 and 2 MHz, while
+their bottoms keep more than they need. A shorter vbnm step (R2 L = 66 rather than 72 um, about
+33 kOhm) raised CDTA1's MSBC at 2 MHz at ff_hot from -34 to -20 mV but took CDTA2's MSA to 98 mV
+at DC (``headroom`` bench on a scratch copy of the bias netlist, commit b0c14e4, schematic). The
+step was left at 36 kOhm. The stack as a whole is short at 2 MHz, so no vbnm can serve both ends.
+
+Supply rejection: mends that were not kept
+------------------------------------------
+
+Each figure below is the output per volt of vdd from the ``psr`` bench, or a scratch copy of
+``supply_path``, on scratch copies of the netlists during the work between commits 2234ed2 and
+f0a8e2f.
+
+- A 200 kOhm filter between the bias cell's vbp diode and the whole line lowered the output only
+  from 1.96 to 1.80 uA/V at 2 MHz (tt, schematic). The line's error at these frequencies is set
+  by its capacitance to vss against its gates' capacitance to vdd, not by the diode.
+- The same gate filter in the sense differencer raised the output to 3.3 uA/V at 2 MHz (tt,
+  schematic). Its bias gates, 4800 um2 each, were much of what held vbp on vdd, so the rest of the
+  line lost tracking.
+- Follower A taking vrq instead of vrefin as its reference lowered the 2 MHz figure by about
+  0.2 uA/V, but vret then followed vrq's settling while the output was blanked, and row
+  ``ramp_fast_blank`` rose to 0.73 uA at ss_cold (extracted). Follower A stays on vrefin.
+- The followers' tail cascodes first took their gate from the followers' own cascode line, which
+  the enable holds off until good. The tails then stayed off, vret started from 0 V, and row
+  ``wakeup_blank`` rose from 0.19 to 0.44 to 0.48 uA at tt. The cascodes now take the ungated vbpc.
+- 5 pF from vbncf to vss gave 4.1 uA/V at ss_cold (schematic), because the enable's weak switch
+  could not charge it within the 50 us operating-point transient. 1 pF settles.
+- The loop differencer's gate filter at 90 kOhm, with the 52 uA pair's gates, left rows
+  ``wakeup_settle`` and ``ramp_fast_settle`` at 0.32 and 0.34 uA at ss_cold (extracted). It is
+  30 kOhm.
+
+An operating point with the output blanked
+------------------------------------------
+
+Once the replica's gate moved to vret, gmin stepping converged at tt to a state with ``ready``
+low and CDTA2's xp copy blanked (vbpx2 at vdd). The ``psr`` bench read 0.39 uA/V from that
+blanked output, and the ``dcgain`` bench read an output at zero input of 1.1e6 uA (``signoff sim``
+at tt, working tree after commit 2234ed2). Every operating point is now found by a transient from
+rest (``optran 0 0 0`` in the configuration), the ``psr`` bench fails when ``ready`` is low at its
+operating point, and the two benches that need Newton's DC values (``follower`` and the loop
+differencer's block bench) set stepping back in their own control sections.

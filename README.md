@@ -126,7 +126,7 @@ in `signoff/pending`.
 | `make test` | runs the tests, then `signoff run` on every configuration in `signoff/` (the filter and its drawn core) |
 | `make blocks` | runs the block testbenches at the three corners through `signoff sim` (not part of CI) |
 | `make crossings` | runs every row at the crossings of the specification's ranges and writes `doc/crossings.rst` (not part of CI) |
-| `make headroom` | runs the headroom bench at the three corners and the crossings and writes `doc/headroom.rst` (not part of CI) |
+| `make headroom` | runs the headroom bench at the three corners and the crossings, at DC and under full-scale 1 and 2 MHz sines, and writes `doc/headroom.rst` (not part of CI) |
 | `make offset200` | runs the offset bench over 200 seeds at tt and writes `doc/offset_200.rst` (not part of CI) |
 | `make pictures` | draws the layout pictures in `doc/` |
 | `make datasheet` | runs the datasheet testbenches and the model records, and rebuilds the curves, fragments and table of `doc/datasheet.rst` from the last `make signoff` (not part of CI) |
@@ -137,8 +137,9 @@ CI is `.ci/run`, which installs what it uses, runs `make test` and prints `signo
 
 `signoff/pending` lists every row that is not met yet, with its best figure and reason, and every
 part that is not built yet: the gm trim, the leaf schematics drawn to show their topology, the
-datasheet's rebuild, and a smooth release of the output after `ready` rises (row `loss_peak`).
-CI prints it at the end of every run.
+datasheet's rebuild, a smooth release of the output after `ready` rises (row `loss_peak`), and
+the headroom of the mirror stacks at z1 under full-scale sines at 2 MHz and, at the hot 3.0 V
+crossings, at 1 MHz (`headroom_ac`). CI prints it at the end of every run.
 
 ## Sources
 
