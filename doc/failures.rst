@@ -418,3 +418,15 @@ at tt, working tree after commit 2234ed2). Every operating point is now found by
 rest (``optran 0 0 0`` in the configuration), the ``psr`` bench fails when ``ready`` is low at its
 operating point, and the two benches that need Newton's DC values (``follower`` and the loop
 differencer's block bench) set stepping back in their own control sections.
+
+The offset read inside the release
+----------------------------------
+
+With CDTA2's 52 uA bias pair and the 10 pF gate on vbp, the line's 10 uA feeder takes longer to
+slew it, and ``ready`` rose 15.8 to 16.9 us after ``en`` instead of 13.0 to 14.0 us. The
+``offset`` bench ramped the supply over 10 us and read the zero-input output at 23 to 25 us, so
+``ready`` rose inside that window and most samples read the release, near -2.7 uA.
+``offset_sigma`` read 1.26 uA at tt and ``offset_sigma_extremes`` 0.63 and 0.90 uA
+(``make crossings`` at commit 680b8f7). The bench now ramps the supply over 2 us, reads the output
+from 25 us, more than 5 us after ``ready`` at every corner, and withholds the gain of any sample
+whose ``ready`` has not risen by 23 us, so that such a sample fails its gain row.
