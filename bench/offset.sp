@@ -7,10 +7,16 @@ vdd vdd 0 pwl(0 0 2u {vdd})
 ip sense inp pwl(0 20u 27u 20u 27.02u 25u 32u 25u 32.02u 15u)
 in sense inn pwl(0 20u 27u 20u 27.02u 15u 32u 15u 32.02u 25u)
 
-.tran 10n 37u
+* Steps of up to 50 ns: the windows read settled levels, and 10 ns steps moved no sample's
+* figure in its sixth digit while taking three times as long.
+.tran 50n 37u
 
 .control
 set num_threads=1
+
+* solve the first operating point by Newton iteration: the supply starts at 0 V, where the
+* configuration's transient operating point would spend 50 us finding the same state
+optran 1 1 1 100n 50u 0
 save i(vmeas) xdut.z1 xdut.z2 xdut.vrq vret ready vdd
 run
 

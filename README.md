@@ -37,55 +37,65 @@ rather than 1/2 and the response stays close to a Butterworth.
 ## Results
 
 Every figure below is from `signoff run signoff/bohlin.toml` (signoff 1.6c) in the CI run of
-commit b46f149 on a clean clone, in which the quad and mirrors of both CDTAs run from their drawn
+commit 12e5f32 on a clean clone, in which the quad and mirrors of both CDTAs run from their drawn
 and extracted layouts (capacitance only) and every other block, the enable included, from its
 xschem schematic with junction areas. signoff labels every row of this configuration "on the
 schematic"; the run's `cells.spice` shows the two drawn cells extracted. Corners: tt is typical
 at 3.3 V and 27 C, ss_cold is slow at 3.0 V and -40 C with high resistors and capacitors, ff_hot
-is fast at 3.6 V and 125 C with low resistors and capacitors. The datasheet, `doc/datasheet.rst`,
-is still of commit 0c09b89 and is rebuilt with the model work.
+is fast at 3.6 V and 125 C with low resistors and capacitors. The commit after it only lengthens
+the offset bench's largest time step, which changed no sample's figure in its sixth digit. The
+datasheet, `doc/datasheet.rst`, is still of commit 0c09b89 and is rebuilt with the model work.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_tt, function: start-up and full-scale step, worst error (%) | at most 3 | 0.158 | 0.143 | 0.183 |
-| f3db (MHz) | 1.4 to 2.8 | 1.985 | 1.821 | 2.203 |
+| function_tt, function: start-up and full-scale step, worst error (%) | at most 3 | 0.161 | 0.147 | 0.185 |
+| f3db (MHz) | 1.4 to 2.8 | 1.975 | 1.817 | 2.188 |
 | dc_gain | 0.98 to 1.02 | 0.9984 | 0.9986 | 0.9980 |
-| offset_sigma, 40 seeds (uA) | at most 0.4 | 0.252 | | |
+| offset_sigma, 40 seeds (uA) | at most 0.4 | 0.251 | | |
 | cm_change (uA) | at most 0.2 | 0.0019 | 0.0040 | 0.0014 |
-| thd (dB) | -150 to -40 | -51.2 | -50.4 | -50.7 |
-| follower_pm, worst of four loops (degrees) | at least 55 | 66.1 | 67.6 | 64.4 |
-| power (mW) | at most 5 | 2.67 | | |
-| model_f3db: model against transistors (%) | at most 5 | 0.84 | 0.68 | 1.21 |
-| thd_stretch (dB) | -150 to -50 | -51.2 | -50.4 | -50.7 |
-| offset_sigma_stretch, 40 seeds (uA), missed | at most 0.2 | 0.252 | | |
+| thd (dB) | -150 to -40 | -51.1 | -50.4 | -50.6 |
+| follower_pm, worst of four loops (degrees) | at least 55 | 66.2 | 67.1 | 65.0 |
+| power (mW) | at most 5 | 2.86 | | |
+| model_f3db: model against transistors (%) | at most 5 | 1.11 | 1.25 | 1.18 |
+| thd_stretch (dB) | -150 to -50 | -51.1 | -50.4 | -50.6 |
+| offset_sigma_stretch, 40 seeds (uA), missed | at most 0.2 | 0.251 | | |
+
+Over 200 seeds at tt the offset is 0.281 uA (`make offset200` at commit db88833, the same
+circuit, `doc/offset_200.rst`).
 
 Rows that the specification does not hold but this project adds:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| peak: peaking of Iout/Iin (dB) | at most 0.2 | 0 | 0 | 0.089 |
-| overshoot: full-scale step (%) | at most 6 | 2.31 | 0.96 | 5.42 |
-| offset_sigma_extremes, 200 seeds (uA) | at most 0.4 | | 0.301 | 0.226 |
-| vret_shift: vret moved by +-20 uA of output current (mV) | at most 40 | 28.1 | 24.4 | 34.4 |
-| offset_nominal: output at zero input, nominal devices, input-referred (uA) | -0.05 to 0.05 | 0.0017 | -0.0022 | 0.0065 |
-| psr_dc: output per volt of vdd at DC (uA/V) | at most 0.1 | 0.0088 | 0.0109 | 0.0090 |
+| peak: peaking of Iout/Iin (dB) | at most 0.2 | 0 | 0 | 0.070 |
+| overshoot: full-scale step (%) | at most 6 | 2.21 | 0.92 | 5.22 |
+| offset_sigma_extremes, 200 seeds (uA) | at most 0.4 | | 0.321 | 0.241 |
+| vret_shift: vret moved by +-20 uA of output current (mV) | at most 40 | 29.4 | 25.1 | 36.4 |
+| offset_nominal: output at zero input, nominal devices, input-referred (uA) | -0.05 to 0.05 | 0.0023 | -0.0010 | 0.0066 |
+| psr_dc: output per volt of vdd at DC (uA/V) | at most 0.1 | 0.0091 | 0.0116 | 0.0093 |
+| psr_1mhz: output per volt of vdd at 1 MHz (uA/V) | at most 1 | 0.24 | 0.44 | 0.40 |
+| psr_2mhz: output per volt of vdd at 2 MHz (uA/V) | at most 1 | 0.30 | 0.64 | 0.55 |
+| ripple_mean: mean output under a full-scale 2 MHz sine, less that at zero input (uA) | -0.1 to 0.1 | -0.0006 | 0.0010 | 0.0048 |
 | model_gm (uS), one window a corner | 101.8 to 107.5, 113.0 to 119.3, 91.0 to 96.1 | 104.5 | 115.8 | 93.7 |
 | model_fg1, model_fg2: two equal poles of quad and mirrors (MHz) | 9 to 16 | 12.0 | 14.0 | 9.8 |
-| disabled_supply: current at the IP's own vdd pin, en low (uA) | at most 1 | 0.0013 | 0.0010 | 0.0098 |
-| wakeup_time: en rising to ready (us) | at most 20 | 13.0 | 13.1 | 14.0 |
-| wakeup_blank, ramp_fast_blank, ramp_slow_blank: output while ready is low (uA) | at most 0.5 | 0.188 | 0.405 | 0.194 |
-| wakeup_settle, ramp_fast_settle, ramp_slow_settle: from 1 us after ready (uA) | at most 0.2 | 0.006 | 0.001 | 0.006 |
-| loss_ready: ibias lost to ready falling (us) | at most 1 | 0.090 | 0.092 | 0.092 |
-| loss_blank: output while ready is low after ibias is lost (uA) | at most 2 | 0.61 | 0.08 | 0.79 |
-| loss_peak: largest output after ibias is lost (uA), missed and open | at most 20 | 28.3 | 26.0 | 29.6 |
+| disabled_supply: current at the IP's own vdd pin, en low (uA) | at most 1 | 0.0014 | 0.0011 | 0.0100 |
+| wakeup_time: en rising to ready (us) | at most 20 | 15.8 | 15.9 | 16.9 |
+| wakeup_blank, ramp_fast_blank, ramp_slow_blank: output while ready is low (uA) | at most 0.5 | 0.161 | 0.326 | 0.202 |
+| wakeup_settle, ramp_fast_settle, ramp_slow_settle: from 1 us after ready (uA) | at most 0.2 | 0.006 | 0.020 | 0.008 |
+| loss_ready: ibias lost to ready falling (us) | at most 1 | 0.087 | 0.091 | 0.089 |
+| loss_blank: output while ready is low after ibias is lost (uA) | at most 2 | 0.19 | 0.08 | 0.45 |
+| loss_peak: largest output after ibias is lost (uA), missed and open | at most 20 | 28.4 | 26.0 | 29.5 |
 
 The drawn core's own configuration, `signoff/core.toml`, holds extracted gm within 0.5% of the
 schematic's at each corner (104.5 / 115.8 / 93.7 uS), the excess phase within 0.5 degrees of the
-schematic's (19.08 / 16.32 / 23.10 degrees), and the lag difference between xp and xn under
-0.5 degrees (0.17 to 0.20), with SIGNOFF PASS in the same CI run. Every saturated device keeps
-100 mV or more over Vdsat at rest and at +-20 uA at the three corners and nine crossings
-(`make headroom`, `doc/headroom.rst`, schematic, least 112 mV). The block figures are in
-`doc/design_notes.rst`.
+schematic's (19.09 / 16.33 / 23.12 degrees), and the lag difference between xp and xn under
+0.5 degrees (0.26 at most), with SIGNOFF PASS in the same CI run. At DC, every saturated device
+keeps 100 mV or more over Vdsat at rest and at +-20 uA at the three corners and nine crossings
+(`make headroom` at commit f0a8e2f, `doc/headroom.rst`, schematic, least 103 mV). Under
+full-scale sines at 2 MHz, and at 1 MHz at the hot 3.0 V crossings, the mirror stacks at z1 fall
+short of 100 mV (least -34 mV), which is listed as open. Every row is also met at the nine
+crossings except `loss_peak` (`make crossings` at commit db88833, `doc/crossings.rst`). The block
+figures and the supply path, traced node by node, are in `doc/design_notes.rst`.
 
 ## Ports
 
@@ -106,8 +116,8 @@ zero while `ready` is low. The output swings by up to 30 uA for about 0.6 us jus
 rises, so ignore its first microsecond. The enable and its figures are in `doc/design_notes.rst` (Enable and
 ready).
 
-Note that `vret` is not held exactly at `vrefin`. At 20 uA of output current it moves by 24 to
-34 mV (row `vret_shift`), so a comparator that reads the filtered current as a voltage must take
+Note that `vret` is not held exactly at `vrefin`. At 20 uA of output current it moves by 25 to
+36 mV (row `vret_shift`), so a comparator that reads the filtered current as a voltage must take
 it between `iout` and `vret`, never between `iout` and `vrefin`. The output stage is budgeted
 for `iout` within 0.2 V either side of `vrefin`.
 
