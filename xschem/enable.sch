@@ -252,7 +252,7 @@ N 1600 -60 1600 0 {lab=replica}
 N 1560 0 1600 0 {lab=replica}
 C {lab_pin.sym} 1600 -60 0 0 {name=l219 lab=replica}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1540 0 0 0 {name=MPRI W=2 L=7 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-T {inner device in its own well at L = 7, run at about 2.5 times the quad's density so it needs the full-scale swing of z above vrefin} 1620 -20 0 0 0.2 0.2 {layer=8}
+T {inner device in its own well at L = 7, run at about 2.5 times the quad's density so it needs the full-scale swing of z above its gate} 1620 -20 0 0 0.2 0.2 {layer=8}
 N 1500 0 1520 0 {lab=vret}
 C {lab_pin.sym} 1500 0 2 0 {name=l63 lab=vret}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1540 120 0 0 {name=MNR W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
