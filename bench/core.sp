@@ -14,7 +14,7 @@ vz zsource 0 1.1 ac 1
 rz zsource inp 10k
 
 xquad inp inm da db vbp vdd 0 quad
-xmirrors da db xp xn vbnm vbpm vbnm vbpx vbpx vdd 0 mirrors
+xmirrors da db xp xn xp vdd 0 0 vdd vbnm vbpx vdd 0 mirrors
 
 * outputs held at their levels in the filter (xp at CDTA1's xp1), current read out of each
 vxp xp 0 2.1
@@ -23,6 +23,14 @@ vxn xn 0 1.1
 .control
 set num_threads=1
 save inp inm i(vxp) i(vxn)
+
+* output currents at zero input
+op
+let zero_xp_na = 1e9 * i(vxp)
+let zero_xn_na = 1e9 * i(vxn)
+let zero_na = max(abs(zero_xp_na), abs(zero_xn_na))
+print zero_xp_na zero_xn_na zero_na
+
 ac dec 40 1k 100meg
 
 * transconductance from z to each output

@@ -15,15 +15,18 @@ in sense inn pwl(0 0 20n {20u-idiff/2})
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save i(vmeas) ready vdd
 
-foreach difference 0 10u
+foreach difference 0 10u 20u
   alterparam idiff=$difference
   reset
   run
 
   * time of ready's last rise through half the supply
   let io = 1e6*i(vmeas)
+  wrdata ready_{$difference}.txt io ready vdd
   let margin = v(ready) - 0.5*v(vdd)
   let t_ready = -1
   meas tran t_ready when margin=0 rise=last

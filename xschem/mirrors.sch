@@ -9,13 +9,15 @@ C {iopin.sym} 0 -180 0 0 {name=p1 lab=da}
 C {iopin.sym} 120 -180 0 0 {name=p2 lab=db}
 C {iopin.sym} 240 -180 0 0 {name=p3 lab=xp}
 C {iopin.sym} 360 -180 0 0 {name=p4 lab=xn}
-C {iopin.sym} 480 -180 0 0 {name=p5 lab=vbnm}
-C {iopin.sym} 600 -180 0 0 {name=p6 lab=vbpm}
-C {iopin.sym} 720 -180 0 0 {name=p7 lab=vbnx}
-C {iopin.sym} 840 -180 0 0 {name=p8 lab=vbpf}
-C {iopin.sym} 960 -180 0 0 {name=p9 lab=vbpx}
-C {iopin.sym} 1080 -180 0 0 {name=p10 lab=vdd}
-C {iopin.sym} 1200 -180 0 0 {name=p11 lab=vss}
+C {iopin.sym} 480 -180 0 0 {name=p5 lab=dump}
+C {iopin.sym} 600 -180 0 0 {name=p6 lab=run}
+C {iopin.sym} 720 -180 0 0 {name=p7 lab=runb}
+C {iopin.sym} 840 -180 0 0 {name=p8 lab=steer}
+C {iopin.sym} 960 -180 0 0 {name=p9 lab=steerb}
+C {iopin.sym} 1080 -180 0 0 {name=p10 lab=vbnm}
+C {iopin.sym} 1200 -180 0 0 {name=p11 lab=vbpm}
+C {iopin.sym} 1320 -180 0 0 {name=p12 lab=vdd}
+C {iopin.sym} 1440 -180 0 0 {name=p13 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MDA W=34 L=8.5 nf=2 mult=1 ad=4.93 as=9.86 pd=34.58 ps=69.16 nrd=0.00852941 nrs=0.00852941 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 20 -30 20 -50 {lab=nda}
 C {lab_pin.sym} 20 -50 3 0 {name=l0_d lab=nda}
@@ -67,15 +69,15 @@ N 20 220 60 220 {lab=vss}
 C {lab_pin.sym} 60 220 0 0 {name=l4_b lab=vss}
 T {da copy sinking at xp, matches MDA} 70 260 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 220 0 0 {name=MSAC W=60 L=2 nf=4 mult=1 ad=8.7 as=13.05 pd=61.16 ps=91.74 nrd=0.00483333 nrs=0.00483333 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-N 440 190 440 170 {lab=xp}
-C {lab_pin.sym} 440 170 3 0 {name=l5_d lab=xp}
-N 400 220 370 220 {lab=vbnx}
-C {lab_pin.sym} 370 220 2 0 {name=l5_g lab=vbnx}
+N 440 190 440 170 {lab=xpi}
+C {lab_pin.sym} 440 170 3 0 {name=l5_d lab=xpi}
+N 400 220 370 220 {lab=vbnm}
+C {lab_pin.sym} 370 220 2 0 {name=l5_g lab=vbnm}
 N 440 250 440 270 {lab=nsa}
 C {lab_pin.sym} 440 270 1 0 {name=l5_s lab=nsa}
 N 440 220 480 220 {lab=vss}
 C {lab_pin.sym} 480 220 0 0 {name=l5_b lab=vss}
-T {cascode, matches MDAC; its gate has a pin of its own, vbnx, so that CDTA2 can blank its xp copy} 490 260 0 0 0.2 0.2 {layer=8}
+T {cascode, matches MDAC} 490 260 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 220 0 0 {name=MFB W=34 L=8.5 nf=2 mult=1 ad=4.93 as=9.86 pd=34.58 ps=69.16 nrd=0.00852941 nrs=0.00852941 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 860 190 860 170 {lab=nfb}
 C {lab_pin.sym} 860 170 3 0 {name=l6_d lab=nfb}
@@ -136,83 +138,123 @@ C {lab_pin.sym} 1280 490 1 0 {name=l11_s lab=nfa}
 N 1280 440 1320 440 {lab=vss}
 C {lab_pin.sym} 1320 440 0 0 {name=l11_b lab=vss}
 T {cascode, matches MDAC} 1330 480 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 660 0 0 {name=MPFB W=25.5 L=8.5 nf=2 mult=1 ad=3.6975 as=7.395 pd=26.08 ps=52.16 nrd=0.0113725 nrs=0.0113725 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-N 20 690 20 710 {lab=pfb}
-C {lab_pin.sym} 20 710 1 0 {name=l12_d lab=pfb}
-N -20 660 -50 660 {lab=fb}
-C {lab_pin.sym} -50 660 2 0 {name=l12_g lab=fb}
-N 20 630 20 610 {lab=vdd}
-C {lab_pin.sym} 20 610 3 0 {name=l12_s lab=vdd}
-N 20 660 60 660 {lab=vdd}
-C {lab_pin.sym} 60 660 0 0 {name=l12_b lab=vdd}
-T {flip diode at W/L 3, Vdsat 0.6 to 0.9 V at rest, which leaves the xp cascode room above xp1; offset goes with L alone at a fixed current, so the width costs none, and its slower pole is taken up in C1/C2} 70 700 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 660 0 0 {name=MPFBC W=100 L=2 nf=8 mult=1 ad=14.5 as=18.125 pd=102.32 ps=127.9 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-N 440 690 440 710 {lab=fb}
-C {lab_pin.sym} 440 710 1 0 {name=l13_d lab=fb}
-N 400 660 370 660 {lab=vbpf}
-C {lab_pin.sym} 370 660 2 0 {name=l13_g lab=vbpf}
-N 440 630 440 610 {lab=pfb}
-C {lab_pin.sym} 440 610 3 0 {name=l13_s lab=pfb}
-N 440 660 480 660 {lab=pfb}
-C {lab_pin.sym} 480 660 0 0 {name=l13_b lab=pfb}
-T {wide for low Vdsat, own well at its source so its line leaves the bottom room; CDTA1 ties vbpf to vbpx so that MPFB and MPXB see one Vds} 490 700 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 660 0 0 {name=MPXB W=25.5 L=8.5 nf=2 mult=1 ad=3.6975 as=7.395 pd=26.08 ps=52.16 nrd=0.0113725 nrs=0.0113725 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-N 860 690 860 710 {lab=pxb}
-C {lab_pin.sym} 860 710 1 0 {name=l14_d lab=pxb}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 660 0 0 {name=MRUNN W=10 L=0.5 nf=2 mult=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+N 20 630 20 610 {lab=xp}
+C {lab_pin.sym} 20 610 3 0 {name=l12_d lab=xp}
+N -20 660 -50 660 {lab=run}
+C {lab_pin.sym} -50 660 2 0 {name=l12_g lab=run}
+N 20 690 20 710 {lab=xpi}
+C {lab_pin.sym} 20 710 1 0 {name=l12_s lab=xpi}
+N 20 660 60 660 {lab=vss}
+C {lab_pin.sym} 60 660 0 0 {name=l12_b lab=vss}
+T {passes xpi to xp near 1.1 V (CDTA2's iout), about 0.4 kOhm; 5 um fingers like the dump pair} 70 700 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 660 0 0 {name=MDUMPN W=10 L=0.5 nf=2 mult=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+N 440 630 440 610 {lab=dump}
+C {lab_pin.sym} 440 610 3 0 {name=l13_d lab=dump}
+N 400 660 370 660 {lab=steer}
+C {lab_pin.sym} 370 660 2 0 {name=l13_g lab=steer}
+N 440 690 440 710 {lab=xpi}
+C {lab_pin.sym} 440 710 1 0 {name=l13_s lab=xpi}
+N 440 660 480 660 {lab=vss}
+C {lab_pin.sym} 480 660 0 0 {name=l13_b lab=vss}
+T {steers xpi into dump while blanked, matches MRUNN so xpi keeps its level} 490 700 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 660 0 0 {name=MPFB W=25.5 L=8.5 nf=2 mult=1 ad=3.6975 as=7.395 pd=26.08 ps=52.16 nrd=0.0113725 nrs=0.0113725 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+N 860 690 860 710 {lab=pfb}
+C {lab_pin.sym} 860 710 1 0 {name=l14_d lab=pfb}
 N 820 660 790 660 {lab=fb}
 C {lab_pin.sym} 790 660 2 0 {name=l14_g lab=fb}
 N 860 630 860 610 {lab=vdd}
 C {lab_pin.sym} 860 610 3 0 {name=l14_s lab=vdd}
 N 860 660 900 660 {lab=vdd}
 C {lab_pin.sym} 900 660 0 0 {name=l14_b lab=vdd}
-T {flipped db copy sourcing into xp, matches MPFB} 910 700 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 660 0 0 {name=MPXBC W=100 L=2 nf=8 mult=1 ad=14.5 as=18.125 pd=102.32 ps=127.9 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-N 1280 690 1280 710 {lab=xp}
-C {lab_pin.sym} 1280 710 1 0 {name=l15_d lab=xp}
-N 1240 660 1210 660 {lab=vbpx}
-C {lab_pin.sym} 1210 660 2 0 {name=l15_g lab=vbpx}
-N 1280 630 1280 610 {lab=pxb}
-C {lab_pin.sym} 1280 610 3 0 {name=l15_s lab=pxb}
-N 1280 660 1320 660 {lab=pxb}
-C {lab_pin.sym} 1320 660 0 0 {name=l15_b lab=pxb}
-T {cascode, matches MPFBC; on vbpx, set for xp1 in CDTA1 and switched off to blank the output in CDTA2} 1330 700 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 880 0 0 {name=MPFA W=25.5 L=8.5 nf=2 mult=1 ad=3.6975 as=7.395 pd=26.08 ps=52.16 nrd=0.0113725 nrs=0.0113725 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-N 20 910 20 930 {lab=pfa}
-C {lab_pin.sym} 20 930 1 0 {name=l16_d lab=pfa}
-N -20 880 -50 880 {lab=fa}
-C {lab_pin.sym} -50 880 2 0 {name=l16_g lab=fa}
+T {flip diode at W/L 3, Vdsat 0.6 to 0.9 V at rest, which leaves the xp cascode room above xp1; offset goes with L alone at a fixed current, so the width costs none, and its slower pole is taken up in C1/C2} 910 700 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 660 0 0 {name=MPFBC W=100 L=2 nf=8 mult=1 ad=14.5 as=18.125 pd=102.32 ps=127.9 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+N 1280 690 1280 710 {lab=fb}
+C {lab_pin.sym} 1280 710 1 0 {name=l15_d lab=fb}
+N 1240 660 1210 660 {lab=vbpm}
+C {lab_pin.sym} 1210 660 2 0 {name=l15_g lab=vbpm}
+N 1280 630 1280 610 {lab=pfb}
+C {lab_pin.sym} 1280 610 3 0 {name=l15_s lab=pfb}
+N 1280 660 1320 660 {lab=pfb}
+C {lab_pin.sym} 1320 660 0 0 {name=l15_b lab=pfb}
+T {wide for low Vdsat, own well at its source so its line leaves the bottom room} 1330 700 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 880 0 0 {name=MPXB W=25.5 L=8.5 nf=2 mult=1 ad=3.6975 as=7.395 pd=26.08 ps=52.16 nrd=0.0113725 nrs=0.0113725 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+N 20 910 20 930 {lab=pxb}
+C {lab_pin.sym} 20 930 1 0 {name=l16_d lab=pxb}
+N -20 880 -50 880 {lab=fb}
+C {lab_pin.sym} -50 880 2 0 {name=l16_g lab=fb}
 N 20 850 20 830 {lab=vdd}
 C {lab_pin.sym} 20 830 3 0 {name=l16_s lab=vdd}
 N 20 880 60 880 {lab=vdd}
 C {lab_pin.sym} 60 880 0 0 {name=l16_b lab=vdd}
-T {xn flip diode, matches MPFB} 70 920 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 880 0 0 {name=MPFAC W=100 L=2 nf=8 mult=1 ad=14.5 as=18.125 pd=102.32 ps=127.9 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-N 440 910 440 930 {lab=fa}
-C {lab_pin.sym} 440 930 1 0 {name=l17_d lab=fa}
+T {flipped db copy sourcing into xp, matches MPFB} 70 920 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 880 0 0 {name=MPXBC W=100 L=2 nf=8 mult=1 ad=14.5 as=18.125 pd=102.32 ps=127.9 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+N 440 910 440 930 {lab=xpi}
+C {lab_pin.sym} 440 930 1 0 {name=l17_d lab=xpi}
 N 400 880 370 880 {lab=vbpm}
 C {lab_pin.sym} 370 880 2 0 {name=l17_g lab=vbpm}
-N 440 850 440 830 {lab=pfa}
-C {lab_pin.sym} 440 830 3 0 {name=l17_s lab=pfa}
-N 440 880 480 880 {lab=pfa}
-C {lab_pin.sym} 480 880 0 0 {name=l17_b lab=pfa}
-T {cascode of the xn flip diode on vbpm, matches MPFBC} 490 920 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 880 0 0 {name=MPXA W=25.5 L=8.5 nf=2 mult=1 ad=3.6975 as=7.395 pd=26.08 ps=52.16 nrd=0.0113725 nrs=0.0113725 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-N 860 910 860 930 {lab=pxa}
-C {lab_pin.sym} 860 930 1 0 {name=l18_d lab=pxa}
+N 440 850 440 830 {lab=pxb}
+C {lab_pin.sym} 440 830 3 0 {name=l17_s lab=pxb}
+N 440 880 480 880 {lab=pxb}
+C {lab_pin.sym} 480 880 0 0 {name=l17_b lab=pxb}
+T {cascode, matches MPFBC} 490 920 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 880 0 0 {name=MPFA W=25.5 L=8.5 nf=2 mult=1 ad=3.6975 as=7.395 pd=26.08 ps=52.16 nrd=0.0113725 nrs=0.0113725 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+N 860 910 860 930 {lab=pfa}
+C {lab_pin.sym} 860 930 1 0 {name=l18_d lab=pfa}
 N 820 880 790 880 {lab=fa}
 C {lab_pin.sym} 790 880 2 0 {name=l18_g lab=fa}
 N 860 850 860 830 {lab=vdd}
 C {lab_pin.sym} 860 830 3 0 {name=l18_s lab=vdd}
 N 860 880 900 880 {lab=vdd}
 C {lab_pin.sym} 900 880 0 0 {name=l18_b lab=vdd}
-T {flipped da copy sourcing into xn, matches MPFB} 910 920 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 880 0 0 {name=MPXAC W=100 L=2 nf=8 mult=1 ad=14.5 as=18.125 pd=102.32 ps=127.9 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-N 1280 910 1280 930 {lab=xn}
-C {lab_pin.sym} 1280 930 1 0 {name=l19_d lab=xn}
+T {xn flip diode, matches MPFB} 910 920 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 880 0 0 {name=MPFAC W=100 L=2 nf=8 mult=1 ad=14.5 as=18.125 pd=102.32 ps=127.9 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+N 1280 910 1280 930 {lab=fa}
+C {lab_pin.sym} 1280 930 1 0 {name=l19_d lab=fa}
 N 1240 880 1210 880 {lab=vbpm}
 C {lab_pin.sym} 1210 880 2 0 {name=l19_g lab=vbpm}
-N 1280 850 1280 830 {lab=pxa}
-C {lab_pin.sym} 1280 830 3 0 {name=l19_s lab=pxa}
-N 1280 880 1320 880 {lab=pxa}
-C {lab_pin.sym} 1320 880 0 0 {name=l19_b lab=pxa}
-T {cascode, matches MPFBC} 1330 920 0 0 0.2 0.2 {layer=8}
+N 1280 850 1280 830 {lab=pfa}
+C {lab_pin.sym} 1280 830 3 0 {name=l19_s lab=pfa}
+N 1280 880 1320 880 {lab=pfa}
+C {lab_pin.sym} 1320 880 0 0 {name=l19_b lab=pfa}
+T {cascode of the xn flip diode on vbpm, matches MPFBC} 1330 920 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1100 0 0 {name=MPXA W=25.5 L=8.5 nf=2 mult=1 ad=3.6975 as=7.395 pd=26.08 ps=52.16 nrd=0.0113725 nrs=0.0113725 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+N 20 1130 20 1150 {lab=pxa}
+C {lab_pin.sym} 20 1150 1 0 {name=l20_d lab=pxa}
+N -20 1100 -50 1100 {lab=fa}
+C {lab_pin.sym} -50 1100 2 0 {name=l20_g lab=fa}
+N 20 1070 20 1050 {lab=vdd}
+C {lab_pin.sym} 20 1050 3 0 {name=l20_s lab=vdd}
+N 20 1100 60 1100 {lab=vdd}
+C {lab_pin.sym} 60 1100 0 0 {name=l20_b lab=vdd}
+T {flipped da copy sourcing into xn, matches MPFB} 70 1140 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 420 1100 0 0 {name=MPXAC W=100 L=2 nf=8 mult=1 ad=14.5 as=18.125 pd=102.32 ps=127.9 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+N 440 1130 440 1150 {lab=xn}
+C {lab_pin.sym} 440 1150 1 0 {name=l21_d lab=xn}
+N 400 1100 370 1100 {lab=vbpm}
+C {lab_pin.sym} 370 1100 2 0 {name=l21_g lab=vbpm}
+N 440 1070 440 1050 {lab=pxa}
+C {lab_pin.sym} 440 1050 3 0 {name=l21_s lab=pxa}
+N 440 1100 480 1100 {lab=pxa}
+C {lab_pin.sym} 480 1100 0 0 {name=l21_b lab=pxa}
+T {cascode, matches MPFBC} 490 1140 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 1100 0 0 {name=MRUNP W=30 L=0.5 nf=6 mult=1 ad=4.35 as=5.8 pd=31.74 ps=42.32 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+N 860 1130 860 1150 {lab=xp}
+C {lab_pin.sym} 860 1150 1 0 {name=l22_d lab=xp}
+N 820 1100 790 1100 {lab=runb}
+C {lab_pin.sym} 790 1100 2 0 {name=l22_g lab=runb}
+N 860 1070 860 1050 {lab=xpi}
+C {lab_pin.sym} 860 1050 3 0 {name=l22_s lab=xpi}
+N 860 1100 900 1100 {lab=vdd}
+C {lab_pin.sym} 900 1100 0 0 {name=l22_b lab=vdd}
+T {passes xpi to xp near 1.9 V (CDTA1's xp1), where the nfet is off; about 0.7 kOhm, 30 mV at CDTA1's 45 uA peak} 910 1140 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 1100 0 0 {name=MDUMPP W=30 L=0.5 nf=6 mult=1 ad=4.35 as=5.8 pd=31.74 ps=42.32 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+N 1280 1130 1280 1150 {lab=dump}
+C {lab_pin.sym} 1280 1150 1 0 {name=l23_d lab=dump}
+N 1240 1100 1210 1100 {lab=steerb}
+C {lab_pin.sym} 1210 1100 2 0 {name=l23_g lab=steerb}
+N 1280 1070 1280 1050 {lab=xpi}
+C {lab_pin.sym} 1280 1050 3 0 {name=l23_s lab=xpi}
+N 1280 1100 1320 1100 {lab=vdd}
+C {lab_pin.sym} 1320 1100 0 0 {name=l23_b lab=vdd}
+T {matches MRUNP} 1330 1140 0 0 0.2 0.2 {layer=8}
