@@ -25,9 +25,11 @@ array set gate_net {MOA inp MIA inm MOB inm MIB inp MTA vbp MTB vbp}
 array set drain_net {MOA da MIA db MOB db MIB da MTA sa MTB sb}
 array set source_net {A1 sa A2 sa B1 sb B2 sb tail vdd}
 
-# da leaves the quad row upwards and db downwards, each with its own gate line beyond it, so
-# that the two outputs are mirror images about the row and no riser crosses its partner's track.
-array set leaves {da up inp up db down inm down}
+# da, sa and inp leave the quad row upwards and db, sb and inm downwards, in that order from the
+# row, so that every matched net is the mirror image of its partner and no riser crosses its
+# partner's track. sb is then across the row from inp, as sa is from inm, and the source track
+# between each output and its gate line screens one from the other.
+array set leaves {da up sa up inp up db down sb down inm down}
 
 # Set spacings (um)
 set pad_offset 0.32
@@ -37,10 +39,16 @@ set ring_clear 1.0
 set well_overhang 0.415
 set well_gap 2.0
 set track_half 0.22
-set track_pitch 0.9
-set output_gap 1.5
 set channel_gap 0.6
 set ptap_gap 1.0
+
+# Draw the output tracks narrow, and keep the source track between each output and its gate line
+# 3 um clear of both. Their coupling to each other and to sa or sb adds lag at 2 MHz, where
+# ff_hot has under 0.1 degree to spare. sa and sb are 1 um wide, since each carries its tail's
+# current out to two wells and a track of the usual width would drop close to 1 mV on the way.
+array set half {da 0.15 db 0.15 sa 0.5 sb 0.5 inp 0.22 inm 0.22}
+set source_gap 3.0
+set gate_gap 3.0
 
 proc on_grid {value} {
     expr {round($value * 200.0) / 200.0}
@@ -67,8 +75,9 @@ proc mcon {x y} {
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
-proc track {y x1 x2} {
-    rect m2 [expr {$x1 - 0.3}] [expr {$y - $::track_half}] [expr {$x2 + 0.3}] [expr {$y + $::track_half}]
+proc track {net x1 x2} {
+    set y $::track_y($net)
+    rect m2 [expr {$x1 - 0.3}] [expr {$y - $::half($net)}] [expr {$x2 + 0.3}] [expr {$y + $::half($net)}]
 }
 
 proc reach {net x} {
@@ -130,21 +139,25 @@ set well_y [expr {$ring_y + $well_overhang}]
 set quad_ring_x [expr {$quad_count * $quad_pitch / 2.0 + 0.145 + $ring_clear}]
 set quad_well_x [expr {$quad_ring_x + $well_overhang}]
 set well_step [expr {2.0 * $quad_well_x + $well_gap}]
-array set well_x [list A1 [expr {-1.5 * $well_step}] B1 [expr {-0.5 * $well_step}] \
-    B2 [expr {0.5 * $well_step}] A2 [expr {1.5 * $well_step}]]
-array set well_fingers [list A1 $well_a B1 $well_b B2 [lreverse $well_b] A2 [lreverse $well_a]]
 set tail_ring_x [expr {$tail_count * $tail_pitch / 2.0 + 0.145 + $ring_clear}]
 
-# Stack tracks and wells from the quad row (y = 0) outwards
-set track_y(da) [expr {$well_y + $channel_gap + $track_half}]
-set track_y(inp) [expr {$track_y(da) + 2.0 * $track_half + $output_gap}]
-set track_y(db) [expr {-$track_y(da)}]
-set track_y(inm) [expr {-$track_y(inp)}]
-set track_y(sb) [expr {$track_y(inp) + $track_pitch}]
-set tail_y [on_grid [expr {$track_y(sb) + $track_half + $channel_gap + 2.0 * $well_y}]]
-set track_y(sa) [expr {$tail_y + $well_y + $channel_gap + $track_half}]
-set ptap_top [expr {$track_y(sa) + $track_half + $ptap_gap}]
-set ptap_bottom [expr {$track_y(inm) - $track_half - $ptap_gap}]
+# Put the tails in the quad row between B1 and B2, so that sa can leave upwards and sb downwards
+# on tracks mirrored about the tails. With the tails in a row of their own, one source net's
+# risers would have to pass the other's track.
+set inner_x [expr {$tail_ring_x + $well_overhang + $well_gap + $quad_well_x}]
+array set well_x [list A1 [expr {-$inner_x - $well_step}] B1 -$inner_x \
+    B2 $inner_x A2 [expr {$inner_x + $well_step}]]
+array set well_fingers [list A1 $well_a B1 $well_b B2 [lreverse $well_b] A2 [lreverse $well_a]]
+
+# Stack the tracks from the quad row (y = 0) outwards, the same on both sides
+set track_y(da) [expr {$well_y + $channel_gap + $half(da)}]
+set track_y(sa) [expr {$track_y(da) + $half(da) + $source_gap + $half(sa)}]
+set track_y(inp) [expr {$track_y(sa) + $half(sa) + $gate_gap + $half(inp)}]
+foreach {net partner} {da db inp inm sa sb} {
+    set track_y($partner) [expr {-$track_y($net)}]
+}
+set ptap_top [expr {$track_y(inp) + $half(inp) + $ptap_gap}]
+set ptap_bottom [expr {-$ptap_top}]
 
 puts "quad: placing the quad wells"
 foreach well $wells {
@@ -205,14 +218,15 @@ foreach well $wells {
         [on_grid [expr {$x0 + $quad_ring_x}]]um [on_grid $ring_y]um
     sky130::mvnwell_draw
 
-    # Take the centre source column up to the source track
-    strip $x0 $ring_y $track_y($source)
+    # Take the centre source column out to the source track
+    set edge [expr {$leaves($source) eq "up" ? $ring_y : -$ring_y}]
+    strip $x0 $edge $track_y($source)
     via1 $x0 $track_y($source)
     reach $source $x0
 }
 
 puts "quad: placing the tails"
-place quad_tail 0 $tail_y
+place quad_tail 0 0
 set nets [column_nets $tail_row $source_net(tail)]
 set vdd_xs {}
 for {set k 0} {$k <= $tail_count} {incr k} {
@@ -220,21 +234,17 @@ for {set k 0} {$k <= $tail_count} {incr k} {
     set net [lindex $nets $k]
     if {$net eq $source_net(tail)} {
         # Run the source down to the vdd strap and the ring
-        mcon $x [expr {$tail_y - $contact_end}]
-        strip $x [expr {$tail_y - $ring_y}] [expr {$tail_y - $contact_end}]
-        via1 $x [expr {$tail_y - $strap_y}]
-        mcon $x [expr {$tail_y - $ring_y}]
+        mcon $x -$contact_end
+        strip $x -$ring_y -$contact_end
+        via1 $x -$strap_y
+        mcon $x -$ring_y
         lappend vdd_xs $x
-    } elseif {$net eq "sa"} {
-        mcon $x [expr {$tail_y + $contact_end}]
-        strip $x [expr {$tail_y + $contact_end}] $track_y(sa)
-        via1 $x $track_y(sa)
-        reach sa $x
     } else {
-        mcon $x [expr {$tail_y - $contact_end}]
-        strip $x $track_y(sb) [expr {$tail_y - $contact_end}]
-        via1 $x $track_y(sb)
-        reach sb $x
+        set contact [expr {$leaves($net) eq "up" ? $contact_end : -$contact_end}]
+        mcon $x $contact
+        strip $x $contact $track_y($net)
+        via1 $x $track_y($net)
+        reach $net $x
     }
 }
 set gate_xs {}
@@ -242,39 +252,36 @@ for {set j 0} {$j < $tail_count} {incr j} {
     set x [expr {($j + 0.5 - $tail_count / 2.0) * $tail_pitch}]
     if {[lindex $tail_row $j] eq "dummy"} {
         # Tie the dummy gate to the source column on its left at the bottom contact
-        rect m1 [expr {$x - $tail_pitch / 2.0}] [expr {$tail_y - $pad_y - 0.115}] \
-            $x [expr {$tail_y - $pad_y + 0.115}]
+        rect m1 [expr {$x - $tail_pitch / 2.0}] [expr {-$pad_y - 0.115}] \
+            $x [expr {-$pad_y + 0.115}]
         continue
     }
-    via1 $x [expr {$tail_y + $pad_y}]
+    via1 $x $pad_y
     lappend gate_xs $x
 }
 
 # Join the gates on the vbp strap over the top contacts and the sources on the vdd strap
 set vbp_x1 [tcl::mathfunc::min {*}$gate_xs]
 set vbp_x2 [tcl::mathfunc::max {*}$gate_xs]
-rect m2 [expr {$vbp_x1 - 0.3}] [expr {$tail_y + $pad_y - $track_half}] \
-    [expr {$vbp_x2 + 0.3}] [expr {$tail_y + $pad_y + $track_half}]
+rect m2 [expr {$vbp_x1 - 0.3}] [expr {$pad_y - $track_half}] \
+    [expr {$vbp_x2 + 0.3}] [expr {$pad_y + $track_half}]
 set vdd_x1 [tcl::mathfunc::min {*}$vdd_xs]
 set vdd_x2 [tcl::mathfunc::max {*}$vdd_xs]
-rect m2 [expr {$vdd_x1 - 0.3}] [expr {$tail_y - $strap_y - $track_half}] \
-    [expr {$vdd_x2 + 0.3}] [expr {$tail_y - $strap_y + $track_half}]
-box values [on_grid -$tail_ring_x]um [on_grid [expr {$tail_y - $ring_y}]]um \
-    [on_grid $tail_ring_x]um [on_grid [expr {$tail_y + $ring_y}]]um
+rect m2 [expr {$vdd_x1 - 0.3}] [expr {-$strap_y - $track_half}] \
+    [expr {$vdd_x2 + 0.3}] [expr {-$strap_y + $track_half}]
+box values [on_grid -$tail_ring_x]um [on_grid -$ring_y]um \
+    [on_grid $tail_ring_x]um [on_grid $ring_y]um
 sky130::mvnwell_draw
 
 puts "quad: drawing tracks"
 
-# Give each output and each gate line the same span as its partner
-foreach {net partner} {da db inp inm} {
+# Give each matched net the same span as its partner
+foreach {net partner} {da db inp inm sa sb} {
     set low [tcl::mathfunc::min {*}$reach($net) {*}$reach($partner)]
     set high [tcl::mathfunc::max {*}$reach($net) {*}$reach($partner)]
     set span [expr {max(-$low, $high)}]
-    track $track_y($net) -$span $span
-    track $track_y($partner) -$span $span
-}
-foreach net {sa sb} {
-    track $track_y($net) [tcl::mathfunc::min {*}$reach($net)] [tcl::mathfunc::max {*}$reach($net)]
+    track $net -$span $span
+    track $partner -$span $span
 }
 
 puts "quad: drawing the vss ring"
@@ -296,11 +303,11 @@ foreach edge {-0.15 0.085} {
         [expr {$ptap_x + $inner}] [expr {$ptap_top + 0.15}]
 }
 
-# Put m1 on the bottom side for the vss port
-rect mcon [expr {-$ptap_x + 0.3}] [expr {$ptap_bottom - 0.085}] \
-    [expr {$ptap_x - 0.3}] [expr {$ptap_bottom + 0.085}]
-rect m1 [expr {-$ptap_x + 0.24}] [expr {$ptap_bottom - 0.2}] \
-    [expr {$ptap_x - 0.24}] [expr {$ptap_bottom + 0.2}]
+# Put m1 on the bottom side for the vss port, and on the top side so that inp sees what inm does
+foreach y [list $ptap_bottom $ptap_top] {
+    rect mcon [expr {-$ptap_x + 0.3}] [expr {$y - 0.085}] [expr {$ptap_x - 0.3}] [expr {$y + 0.085}]
+    rect m1 [expr {-$ptap_x + 0.24}] [expr {$y - 0.2}] [expr {$ptap_x - 0.24}] [expr {$y + 0.2}]
+}
 
 puts "quad: labelling ports"
 proc port_label {name layer x y} {
@@ -310,8 +317,8 @@ proc port_label {name layer x y} {
 foreach net {inp inm da db} {
     port_label $net m2 0 $track_y($net)
 }
-port_label vbp m2 0 [expr {$tail_y + $pad_y}]
-port_label vdd m2 [expr {$tail_pitch / 2.0}] [expr {$tail_y - $strap_y}]
+port_label vbp m2 0 $pad_y
+port_label vdd m2 [expr {$tail_pitch / 2.0}] -$strap_y
 port_label vss m1 0 [expr {$ptap_bottom - 0.15}]
 
 puts "quad: flattening and writing GDS"
