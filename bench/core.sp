@@ -14,7 +14,7 @@ vz zsource 0 1.1 ac 1
 rz zsource inp 10k
 
 xquad inp inm da db vbp vdd 0 quad
-xmirrors da db xp xn xp vdd 0 0 vdd vbnm vbpx vdd 0 mirrors
+xmirrors da db xp xp xn xp vdd 0 vbnm vbpx vdd 0 mirrors
 
 * outputs held at their levels in the filter (xp at CDTA1's xp1), current read out of each
 vxp xp 0 2.1

@@ -15,6 +15,9 @@ RELEASE_WINDOW = 100e-9
 # a value just before an event is averaged over this long
 REFERENCE_SPAN = 1e-6
 
+# ready reads high only above half the supply and above this level (V)
+LOGIC_FLOOR = 1.0
+
 
 def load(path):
     """Time, output (uA), ready and vdd columns of one wrdata file."""
@@ -45,14 +48,15 @@ def edges(time, high):
     return rises, falls
 
 
-def valid_error(time, output, ready, vdd, events, settle_span):
+def valid_error(time, output, ready, vdd, events, settle_span, start=0.0):
     """Largest distance of the output from its reference while ready is high.
 
     Before each event the reference is the value just before it; once ready has fallen after
     an event, the reference is the settled value (just before the next event, or at the end).
-    Returns the error, the time at which it was found, and whether ready ends high.
+    Samples before start are not counted. Returns the error, the time at which it was found,
+    and whether ready ends high.
     """
-    high = ready > 0.5 * vdd
+    high = (ready > 0.5 * vdd) & (ready > LOGIC_FLOOR)
     rises, falls = edges(time, high)
 
     # set the reference of each stretch between events
@@ -68,7 +72,7 @@ def valid_error(time, output, ready, vdd, events, settle_span):
         reference[time >= stop] = settled[index]
 
     # keep the ready-high samples outside each release window
-    counted = high.copy()
+    counted = high & (time >= start)
     for rise in rises:
         counted &= ~((time >= rise) & (time < rise + RELEASE_WINDOW))
 
@@ -80,6 +84,7 @@ def valid_error(time, output, ready, vdd, events, settle_span):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--events", default="", help="comma-separated start times of the falling events (s)")
+    parser.add_argument("--start", type=float, default=0.0, help="time from which the error is counted (s)")
     parser.add_argument("--settle", type=float, default=2e-6, help="span at the end taken as settled (s)")
     parser.add_argument("--directory", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args()
@@ -93,7 +98,7 @@ def main():
         label = os.path.basename(path)[len("ready_"):-len(".txt")]
         try:
             time, output, ready, vdd = load(path)
-            error, at, ends_high = valid_error(time, output, ready, vdd, events, args.settle)
+            error, at, ends_high = valid_error(time, output, ready, vdd, events, args.settle, args.start)
         except ValueError as problem:
             sys.exit(f"ready_valid: {problem}")
         if not ends_high:

@@ -13,7 +13,7 @@ xbias2 vbn2 vbn2 vbnc2 vbp2 vbpc2 vbnm2 vbpm2 vbpx2 vcg2 vcgloop2 vdd 0 bias
 vrq1 inm1 0 1.1
 vzin1 inp1 0 1.1 ac 0
 xquad1 inp1 inm1 da1 db1 vbp1 vdd 0 quad
-xmirrors1 da1 db1 xp1 xn1 xp1 vdd 0 0 vdd vbnm1 vbpx1 vdd 0 mirrors
+xmirrors1 da1 db1 xp1 xp1 xn1 xp1 vdd 0 vbnm1 vbpx1 vdd 0 mirrors
 vxp1 xp1 0 {xp1_level} ac 0
 vxn1 xn1 0 1.1 ac 0
 
@@ -21,7 +21,7 @@ vxn1 xn1 0 1.1 ac 0
 vrq2 inm2 0 1.1
 vzin2 inp2 0 1.1 ac 0
 xquad2 inp2 inm2 da2 db2 vbp2 vdd 0 quad
-xmirrors2 da2 db2 xp2 xn2 xp2 vdd 0 0 vdd vbnm2 vbpm2 vdd 0 mirrors
+xmirrors2 da2 db2 xp2 xpi2 xn2 xp2 vdd 0 vbnm2 vbpm2 vdd 0 mirrors
 vxp2 xp2 0 1.1 ac 0
 vxn2 xn2 0 1.1 ac 0
 

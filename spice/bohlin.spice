@@ -10,14 +10,13 @@ xbias ibias vbn vbncd vbp vbpc vbnm vbpm vbpx vcg vcg2 vdd vss bias
 * enable and ready
 * vbn and vbnc reach the blocks through the enable's switches. While ready is low the enable
 * steers CDTA2's xp copy into vret once the bias is up, so the copy runs on and returns cleanly.
-xenable en ready ibias vbn vbncd vbnc vbp vbpc vbpm vbpx vcg2 release blank steer steerb vbncf vbpcf vrefin vret vrq z1 vdd vss enable
+xenable en ready ibias vbn vbncd vbnc vbp vbpc vbpm vbpx vcg2 release steer vbncf vbpcf vrefin vret vrq z1 vdd vss enable
 
 * two CDTAs; both feedback outputs return to z1
 * CDTA1's whole flip runs on vbpx and CDTA2's input on vcg2, the two lines set for the xp1 node.
 * Both halves of CDTA1's flip carry the full AC current at 1 to 2 MHz, so they share one line.
-* CDTA1's xp copy always runs, with its dump tied to its own output.
-xcdta1 inp inn z1 xp1 z1 vrq xp1 vdd vss vss vdd vbn vbnc vbp vbpc vbnm vbpx vcg vdd vss cdta_sense
-xcdta2 xp1 open2 z2 iout z1 vrq vret release blank steer steerb vbn vbnc vbp vbpc vbnm vbpm vcg2 vdd vss cdta_loop
+xcdta1 inp inn z1 xp1 z1 vrq vbn vbnc vbp vbpc vbnm vbpx vcg vdd vss cdta_sense
+xcdta2 xp1 open2 z2 iout z1 vrq vret release steer vbn vbnc vbp vbpc vbnm vbpm vcg2 vdd vss cdta_loop
 
 * integrating capacitors, two 35 um units on z1 and seven on z2
 * C1/C2 = 2/7 sits below 1/2 so that the mirrors' excess phase lifts Q back to about 0.7

@@ -8,16 +8,15 @@ T {Dual-output cascode mirrors (typed out by xschem/typeout.py from mirrors.toml
 C {iopin.sym} 0 -180 0 0 {name=p1 lab=da}
 C {iopin.sym} 120 -180 0 0 {name=p2 lab=db}
 C {iopin.sym} 240 -180 0 0 {name=p3 lab=xp}
-C {iopin.sym} 360 -180 0 0 {name=p4 lab=xn}
-C {iopin.sym} 480 -180 0 0 {name=p5 lab=dump}
-C {iopin.sym} 600 -180 0 0 {name=p6 lab=run}
-C {iopin.sym} 720 -180 0 0 {name=p7 lab=runb}
+C {iopin.sym} 360 -180 0 0 {name=p4 lab=xpi}
+C {iopin.sym} 480 -180 0 0 {name=p5 lab=xn}
+C {iopin.sym} 600 -180 0 0 {name=p6 lab=dump}
+C {iopin.sym} 720 -180 0 0 {name=p7 lab=run}
 C {iopin.sym} 840 -180 0 0 {name=p8 lab=steer}
-C {iopin.sym} 960 -180 0 0 {name=p9 lab=steerb}
-C {iopin.sym} 1080 -180 0 0 {name=p10 lab=vbnm}
-C {iopin.sym} 1200 -180 0 0 {name=p11 lab=vbpm}
-C {iopin.sym} 1320 -180 0 0 {name=p12 lab=vdd}
-C {iopin.sym} 1440 -180 0 0 {name=p13 lab=vss}
+C {iopin.sym} 960 -180 0 0 {name=p9 lab=vbnm}
+C {iopin.sym} 1080 -180 0 0 {name=p10 lab=vbpm}
+C {iopin.sym} 1200 -180 0 0 {name=p11 lab=vdd}
+C {iopin.sym} 1320 -180 0 0 {name=p12 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MDA W=34 L=8.5 nf=2 mult=1 ad=4.93 as=9.86 pd=34.58 ps=69.16 nrd=0.00852941 nrs=0.00852941 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 20 -30 20 -50 {lab=nda}
 C {lab_pin.sym} 20 -50 3 0 {name=l0_d lab=nda}
@@ -147,7 +146,7 @@ N 20 690 20 710 {lab=xpi}
 C {lab_pin.sym} 20 710 1 0 {name=l12_s lab=xpi}
 N 20 660 60 660 {lab=vss}
 C {lab_pin.sym} 60 660 0 0 {name=l12_b lab=vss}
-T {passes xpi to xp near 1.1 V (CDTA2's iout), about 0.4 kOhm; 5 um fingers like the dump pair} 70 700 0 0 0.2 0.2 {layer=8}
+T {passes xpi to xp near 1.1 V (CDTA2's iout), 0.4 to 0.9 kOhm over the corners} 70 700 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 660 0 0 {name=MDUMPN W=10 L=0.5 nf=2 mult=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 440 630 440 610 {lab=dump}
 C {lab_pin.sym} 440 610 3 0 {name=l13_d lab=dump}
@@ -157,7 +156,7 @@ N 440 690 440 710 {lab=xpi}
 C {lab_pin.sym} 440 710 1 0 {name=l13_s lab=xpi}
 N 440 660 480 660 {lab=vss}
 C {lab_pin.sym} 480 660 0 0 {name=l13_b lab=vss}
-T {steers xpi into dump while blanked, matches MRUNN so xpi keeps its level} 490 700 0 0 0.2 0.2 {layer=8}
+T {steers xpi into dump while blanked, matches MRUNN so that xpi keeps its level} 490 700 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 660 0 0 {name=MPFB W=25.5 L=8.5 nf=2 mult=1 ad=3.6975 as=7.395 pd=26.08 ps=52.16 nrd=0.0113725 nrs=0.0113725 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 860 690 860 710 {lab=pfb}
 C {lab_pin.sym} 860 710 1 0 {name=l14_d lab=pfb}
@@ -238,23 +237,3 @@ C {lab_pin.sym} 440 1050 3 0 {name=l21_s lab=pxa}
 N 440 1100 480 1100 {lab=pxa}
 C {lab_pin.sym} 480 1100 0 0 {name=l21_b lab=pxa}
 T {cascode, matches MPFBC} 490 1140 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 1100 0 0 {name=MRUNP W=30 L=0.5 nf=6 mult=1 ad=4.35 as=5.8 pd=31.74 ps=42.32 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-N 860 1130 860 1150 {lab=xp}
-C {lab_pin.sym} 860 1150 1 0 {name=l22_d lab=xp}
-N 820 1100 790 1100 {lab=runb}
-C {lab_pin.sym} 790 1100 2 0 {name=l22_g lab=runb}
-N 860 1070 860 1050 {lab=xpi}
-C {lab_pin.sym} 860 1050 3 0 {name=l22_s lab=xpi}
-N 860 1100 900 1100 {lab=vdd}
-C {lab_pin.sym} 900 1100 0 0 {name=l22_b lab=vdd}
-T {passes xpi to xp near 1.9 V (CDTA1's xp1), where the nfet is off; about 0.7 kOhm, 30 mV at CDTA1's 45 uA peak} 910 1140 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 1100 0 0 {name=MDUMPP W=30 L=0.5 nf=6 mult=1 ad=4.35 as=5.8 pd=31.74 ps=42.32 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-N 1280 1130 1280 1150 {lab=dump}
-C {lab_pin.sym} 1280 1150 1 0 {name=l23_d lab=dump}
-N 1240 1100 1210 1100 {lab=steerb}
-C {lab_pin.sym} 1210 1100 2 0 {name=l23_g lab=steerb}
-N 1280 1070 1280 1050 {lab=xpi}
-C {lab_pin.sym} 1280 1050 3 0 {name=l23_s lab=xpi}
-N 1280 1100 1320 1100 {lab=vdd}
-C {lab_pin.sym} 1320 1100 0 0 {name=l23_b lab=vdd}
-T {matches MRUNP} 1330 1140 0 0 0.2 0.2 {layer=8}

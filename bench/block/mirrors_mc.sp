@@ -16,7 +16,7 @@ vz zsource 0 {vref}
 rz zsource inp 10k
 
 xquad inp inm da db vbp vdd 0 quad
-xmirrors da db xp xn xp vdd 0 0 vdd vbnm vbpx vdd 0 mirrors
+xmirrors da db xp xp xn xp vdd 0 vbnm vbpx vdd 0 mirrors
 
 * Hold the outputs at their filter levels and read each pin's current
 vxp xp 0 {vxphold}

@@ -18,7 +18,7 @@ vz zsource 0 {vref}
 rz zsource inp 10k
 
 xquad inp inm da db vbp vddquad 0 quad
-xmirrors da db xp xn xp vddmirrors 0 0 vddmirrors vbnm vbpx vddmirrors 0 mirrors
+xmirrors da db xp xp xn xp vddmirrors 0 vbnm vbpx vddmirrors 0 mirrors
 
 * Hold the outputs at their filter levels and read each pin's current
 vxp xp 0 {vxphold}
