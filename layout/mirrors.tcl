@@ -7,47 +7,59 @@ set ncascode_w 15.0
 set ncascode_l 2.0
 set flip_w 12.75
 set flip_l 8.5
+set flip_dummy_l 0.5
 set pcascode_w 12.5
 set pcascode_l 2.0
+set switch_w 5.0
+set switch_l 0.5
 
 # Contact the diffusion over its middle half only, which halves the contacts' coupling to the
-# gates beside them, and put m1 on a contact column only from the end it leaves by.
+# gates beside them, and put m1 on a drain column only from the end it leaves by.
 set diffcov 50
 
 # Name the nets of each device
 array set gate_net {
     MDA da MDB db MSA da MSB db MFA da MFB db
-    MDAC vbnm MDBC vbnm MSAC vbnx MSBC vbnm MFAC vbnm MFBC vbnm
+    MDAC vbnm MDBC vbnm MSAC vbnm MSBC vbnm MFAC vbnm MFBC vbnm
     MPFA fa MPXA fa MPFB fb MPXB fb
-    MPFAC vbpm MPXAC vbpm MPFBC vbpf MPXBC vbpx
+    MPFAC vbpm MPXAC vbpm MPFBC vbpm MPXBC vbpm
+    MRUNN run MDUMPN steer MRUNP runb MDUMPP steerb
 }
 array set drain_net {
     MDA nda MDB ndb MSA nsa MSB nsb MFA nfa MFB nfb
-    MDAC da MDBC db MSAC xp MSBC xn MFAC fa MFBC fb
+    MDAC da MDBC db MSAC xpi MSBC xn MFAC fa MFBC fb
     MPFA pfa MPXA pxa MPFB pfb MPXB pxb
-    MPFAC fa MPXAC xn MPFBC fb MPXBC xp
+    MPFAC fa MPXAC xn MPFBC fb MPXBC xpi
+    MRUNN xp MDUMPN dump MRUNP xp MDUMPP dump
 }
 array set source_net {
+    MDA vss MDB vss MSA vss MSB vss MFA vss MFB vss
     MDAC nda MDBC ndb MSAC nsa MSBC nsb MFAC nfa MFBC nfb
+    MPFA vdd MPXA vdd MPFB vdd MPXB vdd
     MPFAC pfa MPXAC pxa MPFBC pfb MPXBC pxb
+    MRUNN xpi MDUMPN xpi MRUNP xpi MDUMPP xpi
 }
 
 # The cell is a mirror image about the nfet bottom row. Every net of the da side (da, nda, nfa, nsb,
 # fa, pfa, pxa, xn) is drawn below the row, and its partner on the db side the same distance
 # above it, so that each pair has mirror-image tracks of equal length and no riser crosses its
-# partner's track. xn belongs to the da side, since MPXA, the flipped copy of da, sources it.
+# partner's track. xn belongs to the da side, since MPXA, the flipped copy of da, sources it, and
+# its partner above is xpi, the inner node of the xp copy. The switches that pass xpi to xp or
+# dump have no partner below.
 set halves {lower upper}
 array set sign {lower -1 upper 1}
 
-# Placement lists, left to right; every row ends in dummies. Each bottom finger is an island of
-# its own, so that a device's two fingers can sit apart and still see the same diffusion.
+# Placement lists, left to right, one diffusion island each. A column list gives each contact
+# column's role between its fingers: s for the source, d for the drain of the fingers beside it.
 set nbottom_row {
-    dummy MSA MFB MDA MDB MFA MSB MSB MFA MDB MDA MFB MSA dummy
-} ;# every device's two fingers mirrored about the centre, so all six share one centroid
+    dummy MSA MSA MFB MFB MDA MDA MDB MDB MFA MFA MSB MSB dummy
+} ;# each device's two fingers share a drain; the order cancels a linear gradient in xp and in xn, and the row's mirror swaps each da device with its db partner
+set nbottom_columns {s s d s d s d s d s d s d s s} ;# dummies whole on vss at both ends
 array set flip_row {
-    lower {dummy MPXA MPFA MPFA MPXA dummy}
-    upper {dummy MPXB MPFB MPFB MPXB dummy}
+    lower {MPXA MPFA MPFA MPXA}
+    upper {MPXB MPFB MPFB MPXB}
 } ;# diode and copy of each flip pair in ABBA, so the two share one centroid
+set flip_columns {d s d s d} ;# the copy's drains end the island, each closed by a short dummy shorted to that drain
 array set ncascode_row {
     lower {dummy MFAC MDAC MSBC dummy}
     upper {dummy MFBC MDBC MSAC dummy}
@@ -56,18 +68,23 @@ array set pcascode_row {
     lower {MPFAC MPXAC}
     upper {MPFBC MPXBC}
 } ;# a well each, tied to its source, with a dummy on each end source column; fa's cascode on fa's side
+set nswitch_row {MRUNN MRUNN MDUMPN MDUMPN}
+set nswitch_columns {s d s d s} ;# xpi on the shared columns; run and dump mirror each other about the centre
+set pswitch_row {MRUNP MRUNP MRUNP MRUNP MRUNP MRUNP MDUMPP MDUMPP MDUMPP MDUMPP MDUMPP MDUMPP}
+set pswitch_columns {s d s d s d s d s d s d s} ;# columns 4 to 8 line up with the nfet switch's, net for net
 
-# Set the x of each pfet cascode well (um)
+# Set the x of each pfet cascode well and of the switches (um)
 set pcascode_x {-16.0 16.0}
+set switch_x 38.0 ;# right of the xp copy's cascode well, at the end of the xpi track
 
 # Order the tracks from the row outwards
 array set inner_tracks {lower {da nda nfa nsb} upper {db ndb nfb nsa}}
-array set outer_tracks {lower {xn fa} upper {xp fb}}
+array set outer_tracks {lower {xn fa} upper {xpi fb}}
 array set flip_tracks {lower {pfa pxa} upper {pfb pxb}}
+array set partner {xn xpi fa fb pfa pfb pxa pxb}
 array set gate_riser_x {fa 0.0 fb 0.0} ;# between the two cascode wells
 
 # Set spacings (um)
-set finger_gap 0.5
 set ring_clear 1.0
 set track_pitch 0.9
 set inner_pitch 1.5
@@ -75,7 +92,11 @@ set track_half 0.22
 set strap_gap 0.6
 set well_overhang 0.415
 set well_gap 0.6
-set connector_x {vbnm -70.0 vdd 72.0}
+set bus_half 1.2
+set ring_metal 2.0
+set source_strap 2.0
+set flip_strap 1.5
+set connector_x {vbnm -70.0 vbpm -74.0 vdd 72.0}
 array set pad_offset {nfet 0.275 pfet 0.32}
 
 proc on_grid {value} {
@@ -113,6 +134,26 @@ proc mcon {x y} {
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
+# Fill a metal overlap with cuts; Magic writes a large contact area as an array of cuts
+proc via1_area {x1 y1 x2 y2} {
+    rect m1 $x1 $y1 $x2 $y2
+    rect m2 $x1 $y1 $x2 $y2
+    rect via1 [expr {min($x1, $x2) + 0.06}] [expr {min($y1, $y2) + 0.06}] \
+        [expr {max($x1, $x2) - 0.06}] [expr {max($y1, $y2) - 0.06}]
+}
+
+proc via2_area {x1 y1 x2 y2} {
+    rect m2 $x1 $y1 $x2 $y2
+    rect m3 $x1 $y1 $x2 $y2
+    rect via2 [expr {min($x1, $x2) + 0.07}] [expr {min($y1, $y2) + 0.07}] \
+        [expr {max($x1, $x2) - 0.07}] [expr {max($y1, $y2) - 0.07}]
+}
+
+# Contact a vertical or horizontal li line 0.17 um wide to m1 along its length
+proc mcon_line {x1 y1 x2 y2} {
+    rect mcon $x1 $y1 $x2 $y2
+}
+
 proc riser {x y1 y2} {
     rect m3 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.19}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.19}]
     via2 $x $y1
@@ -129,11 +170,14 @@ proc reach {net x} {
     lappend ::reach($net) $x
 }
 
-# Draw one island with the kit generator, gate contacts at both ends
+# Draw one island with the kit generator; each finger gets its own gate contacts, on m1
+# unless the fingers are too close for that
 proc device_cell {name kind w l nf} {
     load $name
+    set viagate [expr {$l < 1.0 ? 0 : 50}]
     set params [dict merge [sky130::sky130_fd_pr__${kind}_g5v0d10v5_defaults] \
-        [list w $w l $l nf $nf guard 0 topc 1 botc 1 polycov 50 viagate 50 viasrc 0 viadrn 0 diffcov $::diffcov]]
+        [list w $w l $l nf $nf guard 0 topc 1 botc 1 polycov 50 viagate $viagate viasrc 0 viadrn 0 \
+        diffcov $::diffcov]]
     sky130::sky130_fd_pr__${kind}_g5v0d10v5_draw $params
 }
 
@@ -169,21 +213,59 @@ proc at {s d} {
     expr {$s * $d}
 }
 
+# Give the net of each contact column of an island, checking that every finger has one source
+# and one drain column, and that the fingers beside a column agree on its net
+proc column_nets {row columns supply} {
+    if {[llength $columns] != [llength $row] + 1} {
+        error "mirrors: [llength $columns] columns for [llength $row] fingers"
+    }
+    set nets {}
+    for {set k 0} {$k < [llength $columns]} {incr k} {
+        set role [lindex $columns $k]
+        set found {}
+        foreach j [list [expr {$k - 1}] $k] {
+            set device [lindex $row $j]
+            if {$j < 0 || $device eq "" || $device eq "dummy"} { continue }
+            lappend found [expr {$role eq "s" ? $::source_net($device) : $::drain_net($device)}]
+        }
+        set found [lsort -unique $found]
+        if {[llength $found] > 1} {
+            error "mirrors: column $k of {$row} is on [join $found { and }]"
+        }
+        lappend nets $found
+    }
+
+    # Give a column that only a dummy touches the net across that dummy, or the supply
+    for {set k 0} {$k < [llength $nets]} {incr k} {
+        if {[lindex $nets $k] ne ""} { continue }
+        set across [lindex $nets [expr {$k == 0 ? 1 : $k - 1}]]
+        lset nets $k [expr {[lindex $columns $k] eq "d" ? $across : $supply}]
+    }
+    for {set j 0} {$j < [llength $row]} {incr j} {
+        if {[lindex $row $j] ne "dummy" && [lsort [lrange $columns $j [expr {$j + 1}]]] ne {d s}} {
+            error "mirrors: finger $j of {$row} lacks a source or a drain column"
+        }
+    }
+    return $nets
+}
+
 puts "mirrors: drawing device cells"
 set cascode_fingers 4
 set pcascode_fingers 10
-device_cell mirrors_nbottom nfet $nbottom_w $nbottom_l 1
+device_cell mirrors_nbottom nfet $nbottom_w $nbottom_l [llength $nbottom_row]
 device_cell mirrors_ncascode nfet $ncascode_w $ncascode_l $cascode_fingers
 device_cell mirrors_ncascode_dummy nfet $ncascode_w $ncascode_l 1
-device_cell mirrors_flip pfet $flip_w $flip_l 1
+device_cell mirrors_flip pfet $flip_w $flip_l [llength $flip_row(lower)]
+device_cell mirrors_flip_dummy pfet $flip_w $flip_dummy_l 1
 device_cell mirrors_pcascode pfet $pcascode_w $pcascode_l $pcascode_fingers
+device_cell mirrors_nswitch nfet $switch_w $switch_l [llength $nswitch_row]
+device_cell mirrors_pswitch pfet $switch_w $switch_l [llength $pswitch_row]
 load mirrors_build
 
-# Stack strips, tracks, rows and rings outwards from the row, as distances from its centre
-set bottom_pitch [expr {$nbottom_l + 0.58 + $finger_gap}]
+# Stack buses, tracks, rows and rings outwards from the row, as distances from its centre
 set nbottom_pad [pad_d nfet $nbottom_w]
 set tap_d [expr {$nbottom_pad + 0.165 + $ring_clear}]
-set d [expr {$tap_d + 0.085 + $strap_gap}]
+set d [expr {$tap_d + $bus_half + $strap_gap}]
 foreach half $halves {
     set k 0
     foreach net $inner_tracks($half) {
@@ -197,7 +279,7 @@ set ncascode_inner [expr {$source_strap_d + $track_half + $strap_gap}]
 set ncascode_d [expr {$ncascode_inner + $ncascode_w / 2.0}]
 set ncascode_pad [expr {$ncascode_d + [pad_d nfet $ncascode_w]}]
 set vss_ring_d [expr {$ncascode_pad + 0.165 + $ring_clear}]
-set d [expr {$vss_ring_d + 0.085 + $strap_gap}]
+set d [expr {$vss_ring_d + $ring_metal - 0.3 + $strap_gap}]
 foreach half $halves {
     set k 0
     foreach net $outer_tracks($half) {
@@ -225,38 +307,43 @@ set flip_pad_outer [expr {$flip_d + [pad_d pfet $flip_w]}]
 set flip_ring_outer [expr {$flip_pad_outer + 0.165 + $ring_clear}]
 
 puts "mirrors: placing nfet bottoms"
-set count [llength $nbottom_row]
-set contact [expr {$nbottom_l / 2.0 + 0.145}]
+set nf [llength $nbottom_row]
+set nets [column_nets $nbottom_row $nbottom_columns vss]
 set contact_end [contact_d $nbottom_w]
-for {set i 0} {$i < $count} {incr i} {
-    set device [lindex $nbottom_row $i]
-    set x [expr {($i - ($count - 1) / 2.0) * $bottom_pitch}]
-    place mirrors_nbottom $x 0
+set bus_outer [expr {$tap_d + $bus_half}]
+place mirrors_nbottom 0 0
+for {set k 0} {$k <= $nf} {incr k} {
+    set x [column_x 0 $nbottom_l $nf $k]
+    set net [lindex $nets $k]
 
-    # Put the drain on the outer side, so that the two halves of the row are mirror images
-    set outer [expr {$i < $count / 2 ? -1 : 1}]
-    set drain_x [expr {$x + $outer * $contact}]
-    set source_x [expr {$x - $outer * $contact}]
-
-    # Tie sources to both tap strips, and dummies whole
-    foreach s {-1 1} {
-        leave $source_x [at $s $contact_end] [at $s $tap_d]
-        mcon $source_x [at $s $tap_d]
-    }
-    if {$device eq "dummy"} {
+    # Run each source column on wide m1 from bus to bus, contacted along its whole contact
+    if {$net eq "vss"} {
+        set half [expr {$source_strap / 2.0}]
+        rect m1 [expr {$x - $half}] -$bus_outer [expr {$x + $half}] $bus_outer
+        mcon_line [expr {$x - 0.085}] -$contact_end [expr {$x + 0.085}] $contact_end
         foreach s {-1 1} {
-            local $drain_x [at $s $contact_end] [at $s $tap_d]
-            local $x [at $s $nbottom_pad] [at $s $tap_d]
+            mcon $x [at $s $tap_d]
+            via1_area [expr {$x - $half}] [at $s [expr {$tap_d - $bus_half}]] \
+                [expr {$x + $half}] [at $s $bus_outer]
         }
         continue
     }
 
-    # Take the drain and the gate to the side of their tracks
-    set drain $drain_net($device)
-    set s [expr {$drain in $inner_tracks(lower) ? -1 : 1}]
-    leave $drain_x [at $s $contact_end] [at $s $track_d($drain)]
-    via1 $drain_x [at $s $track_d($drain)]
-    reach $drain $drain_x
+    # Take each drain to the side of its track
+    set s [expr {$net in $inner_tracks(lower) ? -1 : 1}]
+    leave $x [at $s $contact_end] [at $s $track_d($net)]
+    via1 $x [at $s $track_d($net)]
+    reach $net $x
+}
+for {set j 0} {$j < $nf} {incr j} {
+    set device [lindex $nbottom_row $j]
+    set x [finger_x 0 $nbottom_l $nf $j]
+    if {$device eq "dummy"} {
+        foreach s {-1 1} {
+            local $x [at $s $nbottom_pad] [at $s $tap_d]
+        }
+        continue
+    }
     set gate $gate_net($device)
     set s [expr {$gate in $inner_tracks(lower) ? -1 : 1}]
     strip $x [at $s $nbottom_pad] [at $s $track_d($gate)]
@@ -264,14 +351,18 @@ for {set i 0} {$i < $count} {incr i} {
     reach $gate $x
 }
 
-# Draw the tap strips, which keep every bottom finger within 15 um of a tap
-set row_half [expr {($count - 1) / 2.0 * $bottom_pitch + $nbottom_l / 2.0 + 0.29}]
+# Draw the tap strips and the source buses over them, m2 and m3 stacked
+set row_half [expr {[column_x 0 $nbottom_l $nf $nf] + 0.145}]
 set vss_ring_x [expr {$row_half + $ring_clear}]
+set ring_outer_x [expr {$vss_ring_x + $ring_metal - 0.3}]
 foreach s {-1 1} {
     set y [at $s $tap_d]
     rect li [expr {-$vss_ring_x}] [expr {$y - 0.085}] $vss_ring_x [expr {$y + 0.085}]
     rect mvpsd [expr {-$vss_ring_x + 0.6}] [expr {$y - 0.085}] [expr {$vss_ring_x - 0.6}] [expr {$y + 0.085}]
     rect mvpsc [expr {-$vss_ring_x + 0.9}] [expr {$y - 0.085}] [expr {$vss_ring_x - 0.9}] [expr {$y + 0.085}]
+    set y1 [at $s [expr {$tap_d - $bus_half}]]
+    set y2 [at $s $bus_outer]
+    via2_area -$ring_outer_x $y1 $ring_outer_x $y2
 }
 
 # Run the cascode sources and the row side drains to their tracks on metal3 risers, clear of
@@ -281,6 +372,8 @@ set contact_end [contact_d $ncascode_w]
 set nf $cascode_fingers
 set island_w [expr {$nf * ($ncascode_l + 0.29) + 0.29}]
 set dummy_w [expr {$ncascode_l + 0.58}]
+set finger_gap 0.5
+set ring_crossings {}
 foreach half $halves {
     set s $sign($half)
     array unset gate_lines
@@ -320,6 +413,7 @@ foreach half $halves {
                 leave $column [at $s [expr {$ncascode_d + $contact_end}]] [at $s $track_d($drain)]
                 via1 $column [at $s $track_d($drain)]
                 reach $drain $column
+                lappend ring_crossings $column
             }
         }
         strap [at $s $source_strap_d] $source_xs
@@ -344,6 +438,86 @@ foreach half $halves {
     }
 }
 
+# The nfet switches sit inside the vss ring under the xpi track, and the pfet switches in a well
+# of their own above it, column over column, so that xpi, xp and dump each join on one m1 line.
+puts "mirrors: placing switches"
+set nswitch_d [expr {$vss_ring_d - $ring_clear - 0.165 - [pad_d nfet $switch_w]}]
+set pswitch_ring_inner $pcascode_ring_inner
+set pswitch_pad [pad_d pfet $switch_w]
+set pswitch_d [expr {$pswitch_ring_inner + $ring_clear + 0.165 + $pswitch_pad}]
+set switch_strap_d [expr {$pswitch_d + $pswitch_pad + 0.9}]
+set pswitch_ring_outer [expr {$switch_strap_d + $track_half + 0.4 + $ring_clear}]
+set switch_end [contact_d $switch_w]
+set nf_n [llength $nswitch_row]
+set nf_p [llength $pswitch_row]
+set nnets [column_nets $nswitch_row $nswitch_columns xpi]
+set pnets [column_nets $pswitch_row $pswitch_columns xpi]
+set offset [expr {($nf_p - $nf_n) / 2}]
+place mirrors_nswitch $switch_x $nswitch_d
+place mirrors_pswitch $switch_x $pswitch_d
+set bottom_end [expr {$pswitch_d - $switch_end}]
+set top_end [expr {$pswitch_d + $switch_end}]
+for {set k 0} {$k <= $nf_n} {incr k} {
+    set x [column_x $switch_x $switch_l $nf_n $k]
+    if {[lindex $nnets $k] ne [lindex $pnets [expr {$k + $offset}]]} {
+        error "mirrors: switch column $k does not meet its pfet column"
+    }
+    leave $x [expr {$nswitch_d + $switch_end}] $bottom_end
+    mcon $x $bottom_end
+    lappend ring_crossings $x
+    if {[lindex $nnets $k] eq "xpi"} {
+        via1 $x $track_d(xpi)
+        reach xpi $x
+    }
+}
+for {set k 0} {$k <= $nf_p} {incr k} {
+    set x [column_x $switch_x $switch_l $nf_p $k]
+    set net [lindex $pnets $k]
+    if {$net eq "xpi"} {
+        if {$k < $offset || $k > $offset + $nf_n} {
+            leave $x $bottom_end $track_d(xpi)
+            via1 $x $track_d(xpi)
+            reach xpi $x
+        }
+    } else {
+        leave $x $top_end $switch_strap_d
+        via1 $x $switch_strap_d
+        lappend switch_lines($net) $x
+    }
+}
+foreach net [array names switch_lines] {
+    strap $switch_strap_d $switch_lines($net)
+}
+
+# Join each device's gates on li and bring them to m1 at one of their columns for the label
+proc join_gates {row x0 l y side column_of} {
+    set nf [llength $row]
+    set j 0
+    while {$j < $nf} {
+        set device [lindex $row $j]
+        set last $j
+        while {$last + 1 < $nf && [lindex $row [expr {$last + 1}]] eq $device} { incr last }
+        set x1 [finger_x $x0 $l $nf $j]
+        set x2 [finger_x $x0 $l $nf $last]
+        rect li [expr {$x1 - 0.085}] [expr {$y - 0.085}] [expr {$x2 + 0.085}] [expr {$y + 0.085}]
+        set x [column_x $x0 $l $nf [dict get $column_of $device]]
+        mcon $x $y
+        strip $x $y [expr {$y + $side * 0.6}]
+        set ::switch_gate($::gate_net($device)) [list $x [expr {$y + $side * 0.5}]]
+        set j [expr {$last + 1}]
+    }
+}
+join_gates $nswitch_row $switch_x $switch_l [expr {$nswitch_d - [pad_d nfet $switch_w]}] -1 {MRUNN 1 MDUMPN 3}
+join_gates $pswitch_row $switch_x $switch_l [expr {$pswitch_d + $pswitch_pad}] 1 {MRUNP 2 MDUMPP 10}
+
+# Draw the switch well, tied to vdd at its own tap
+set ring_half [expr {$nf_p * ($switch_l + 0.29) / 2.0 + 0.145 + $ring_clear}]
+box values [on_grid [expr {$switch_x - $ring_half}]]um [on_grid $pswitch_ring_inner]um \
+    [on_grid [expr {$switch_x + $ring_half}]]um [on_grid $pswitch_ring_outer]um
+sky130::mvnwell_draw
+set switch_tie_x [expr {$switch_x + $ring_half - 0.6}]
+mcon $switch_tie_x $pswitch_ring_outer
+
 puts "mirrors: drawing the vss ring"
 box values [on_grid -$vss_ring_x]um [on_grid -$vss_ring_d]um [on_grid $vss_ring_x]um [on_grid $vss_ring_d]um
 sky130::mvsubconn_guard_draw
@@ -360,11 +534,32 @@ foreach edge {-0.15 0.085} {
     }
 }
 
-# Put m1 on the two sides that no riser crosses
+# Put m1 on the sides and m2 on the top and bottom, which drains cross on m1
+set ring_outer_d [expr {$vss_ring_d + $ring_metal - 0.3}]
 foreach s {-1 1} {
     set x [at $s $vss_ring_x]
-    rect mcon [expr {$x - 0.085}] [expr {-$vss_ring_d + 0.3}] [expr {$x + 0.085}] [expr {$vss_ring_d - 0.3}]
-    rect m1 [expr {$x - 0.2}] [expr {-$vss_ring_d + 0.24}] [expr {$x + 0.2}] [expr {$vss_ring_d - 0.24}]
+    mcon_line [expr {$x - 0.085}] [expr {-$vss_ring_d + 0.3}] [expr {$x + 0.085}] [expr {$vss_ring_d - 0.3}]
+    rect m1 [at $s [expr {$vss_ring_x - 0.3}]] -$ring_outer_d [at $s $ring_outer_x] $ring_outer_d
+    set y [at $s $vss_ring_d]
+    rect m2 -$ring_outer_x [at $s [expr {$vss_ring_d - 0.3}]] $ring_outer_x [at $s $ring_outer_d]
+    foreach side {-1 1} {
+        via1_area [at $side [expr {$vss_ring_x - 0.3}]] [at $s [expr {$vss_ring_d - 0.3}]] \
+            [at $side $ring_outer_x] [at $s $ring_outer_d]
+        via1_area [at $side [expr {$vss_ring_x - 0.3}]] [at $s [expr {$tap_d - $bus_half}]] \
+            [at $side $ring_outer_x] [at $s $bus_outer]
+    }
+
+    # Stitch the top and bottom taps to their m2 between the drains that cross them
+    for {set x [expr {-$vss_ring_x + 3.0}]} {$x < $vss_ring_x - 2.5} {set x [expr {$x + 2.5}]} {
+        set clear 1
+        foreach crossing $ring_crossings {
+            if {abs($x - $crossing) < 1.0} { set clear 0 }
+        }
+        if {$clear} {
+            mcon $x $y
+            via1 $x $y
+        }
+    }
 }
 
 puts "mirrors: placing pfet cascodes"
@@ -418,60 +613,88 @@ foreach half $halves {
 
 puts "mirrors: placing pfet flip bottoms"
 set contact_end [contact_d $flip_w]
-set contact [expr {$flip_l / 2.0 + 0.145}]
+set nf [llength $flip_row(lower)]
+set end_x [column_x 0 $flip_l $nf $nf]
+set dummy_x [expr {$end_x + $flip_dummy_l / 2.0 + 0.145}]
+set outer_x [expr {$end_x + $flip_dummy_l + 0.29}]
+set flip_ring_x [expr {$outer_x + 0.145 + $ring_clear}]
+set vdd_x [dict get $connector_x vdd]
 foreach half $halves {
     set s $sign($half)
     set row $flip_row($half)
-    set count [llength $row]
-    set gate_xs {}
-    for {set i 0} {$i < $count} {incr i} {
-        set device [lindex $row $i]
-        set x [expr {($i - ($count - 1) / 2.0) * $bottom_pitch}]
-        place mirrors_flip $x [at $s $flip_d]
-        set outer [expr {$i < $count / 2 ? -1 : 1}]
-        set drain_x [expr {$x + $outer * $contact}]
-        set source_x [expr {$x - $outer * $contact}]
+    set nets [column_nets $row $flip_columns vdd]
+    place mirrors_flip 0 [at $s $flip_d]
 
-        # Tie sources, and dummies whole, to the outer side of the vdd ring
-        leave $source_x [at $s [expr {$flip_d + $contact_end}]] [at $s $flip_ring_outer]
-        mcon $source_x [at $s $flip_ring_outer]
-        if {$device eq "dummy"} {
-            local $drain_x [at $s [expr {$flip_d + $contact_end}]] [at $s $flip_ring_outer]
-            local $x [at $s $flip_pad_outer] [at $s $flip_ring_outer]
+    # Run sources on wide m1 to the outer side of the vdd ring, and drains inwards to their tracks
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [column_x 0 $flip_l $nf $k]
+        set net [lindex $nets $k]
+        if {$net eq "vdd"} {
+            set width [expr {$flip_strap / 2.0}]
+            rect m1 [expr {$x - $width}] [at $s [expr {$flip_d - $contact_end}]] \
+                [expr {$x + $width}] [at $s $flip_ring_outer]
+            mcon_line [expr {$x - 0.085}] [at $s [expr {$flip_d - $contact_end}]] \
+                [expr {$x + 0.085}] [at $s [expr {$flip_d + $contact_end}]]
             continue
         }
-        set drain $drain_net($device)
-        leave $drain_x [at $s [expr {$flip_d - $contact_end}]] [at $s $track_d($drain)]
-        via1 $drain_x [at $s $track_d($drain)]
-        reach $drain $drain_x
+        leave $x [at $s [expr {$flip_d - $contact_end}]] [at $s $track_d($net)]
+        via1 $x [at $s $track_d($net)]
+        reach $net $x
+    }
+
+    # Close each end with a dummy shorted to the end drain: a short gate adds little load to
+    # that node, and a dummy with its gate off would be a device that LVS keeps.
+    set net [lindex $nets end]
+    foreach e {-1 1} {
+        place mirrors_flip_dummy [expr {$e * $dummy_x}] [at $s $flip_d]
+        set x [expr {$e * $outer_x}]
+        leave $x [at $s [expr {$flip_d - $contact_end}]] [at $s $track_d($net)]
+        via1 $x [at $s $track_d($net)]
+        reach $net $x
+        set y [at $s $flip_pad_inner]
+        rect li [expr {$e * $dummy_x}] [expr {$y - 0.085}] [expr {$x + $e * 0.085}] [expr {$y + 0.085}]
+        local $x $y [at $s [expr {$flip_d - $contact_end}]]
+    }
+
+    set gate_xs {}
+    for {set j 0} {$j < $nf} {incr j} {
+        set x [finger_x 0 $flip_l $nf $j]
         via1 $x [at $s $flip_pad_inner]
         lappend gate_xs $x
     }
 
     # Join the gates and take them to their track on a metal3 riser
-    set gate $gate_net([lindex $row 1])
+    set gate $gate_net([lindex $row 0])
     strap [at $s $flip_pad_inner] $gate_xs
     riser $gate_riser_x($gate) [at $s $flip_pad_inner] [at $s $track_d($gate)]
     reach $gate $gate_riser_x($gate)
 
-    # Draw the vdd well and put m1 on the outer side of its ring
-    set row_half [expr {($count - 1) / 2.0 * $bottom_pitch + $flip_l / 2.0 + 0.29}]
-    set flip_ring_x [expr {$row_half + $ring_clear}]
+    # Draw the vdd well and a wide m1 bus over the outer side of its ring
     set y1 [at $s $flip_ring_inner]
     set y2 [at $s $flip_ring_outer]
     box values [on_grid -$flip_ring_x]um [on_grid [expr {min($y1, $y2)}]]um \
         [on_grid $flip_ring_x]um [on_grid [expr {max($y1, $y2)}]]um
     sky130::mvnwell_draw
-    rect mcon [expr {-$flip_ring_x + 0.3}] [expr {$y2 - 0.085}] [expr {$flip_ring_x - 0.3}] [expr {$y2 + 0.085}]
-    rect m1 [expr {-$flip_ring_x + 0.24}] [expr {$y2 - 0.2}] [dict get $connector_x vdd] [expr {$y2 + 0.2}]
+    mcon_line [expr {-$flip_ring_x + 0.3}] [expr {$y2 - 0.085}] [expr {$flip_ring_x - 0.3}] [expr {$y2 + 0.085}]
+    rect m1 [expr {-$flip_ring_x - 0.3}] [at $s [expr {$flip_ring_outer - 0.3}]] \
+        [expr {$vdd_x + 1.0}] [at $s [expr {$flip_ring_outer + $ring_metal - 0.3}]]
+    set vdd_bus_d [expr {$flip_ring_outer + $ring_metal / 2.0 - 0.3}]
 }
+
+# Tie the switch well up to the upper vdd bus
+strip $switch_tie_x $pswitch_ring_outer $vdd_bus_d
 
 puts "mirrors: drawing tracks"
 
-# Give the row side tracks one span, so that da, db and the bottom drains are all alike
+# Give the row side tracks one span, so that da, db and the bottom drains are all alike, and
+# each pair of partner tracks beyond the ring the span of the two
 set span 0.0
 foreach net [concat $inner_tracks(lower) $inner_tracks(upper)] {
     foreach x $reach($net) { set span [expr {max($span, abs($x))}] }
+}
+foreach {net other} [array get partner] {
+    set reach($net) [concat $reach($net) $reach($other)]
+    set reach($other) $reach($net)
 }
 foreach half $halves {
     set s $sign($half)
@@ -483,25 +706,28 @@ foreach half $halves {
     }
 }
 
-puts "mirrors: joining vbnm and vdd"
+puts "mirrors: joining vbnm, vbpm and vdd"
 
-# Join the two vbnm straps outside the vss ring, on the side away from vbnx
-set x [dict get $connector_x vbnm]
-foreach half $halves {
-    set s $sign($half)
-    set y [at $s $ncascode_pad]
-    strap $y [concat $gate_x($half,vbnm) $x]
-    via2 $x $y
+# Join the two vbnm straps and the two vbpm straps outside the vss ring on the left
+foreach {gate pad} [list vbnm $ncascode_pad vbpm $pcascode_pad_inner] {
+    set x [dict get $connector_x $gate]
+    foreach half $halves {
+        set y [at $sign($half) $pad]
+        strap $y [concat $gate_x($half,$gate) $x]
+        via2 $x $y
+    }
+    riser $x -$pad $pad
 }
-riser $x [at -1 $ncascode_pad] [at 1 $ncascode_pad]
 
-# Join the two vdd rings on the other side
+# Join the two vdd buses on the right, on m3
 set x [dict get $connector_x vdd]
 foreach s {-1 1} {
-    set y [at $s $flip_ring_outer]
-    via1 $x $y
+    set y1 [at $s [expr {$flip_ring_outer - 0.3}]]
+    set y2 [at $s [expr {$flip_ring_outer + $ring_metal - 0.3}]]
+    via1_area [expr {$x - 1.0}] $y1 [expr {$x + 1.0}] $y2
+    via2_area [expr {$x - 1.0}] $y1 [expr {$x + 1.0}] $y2
 }
-rect m2 [expr {$x - 0.19}] [at -1 $flip_ring_outer] [expr {$x + 0.19}] [at 1 $flip_ring_outer]
+rect m3 [expr {$x - 1.0}] [at -1 [expr {$flip_ring_outer - 0.3}]] [expr {$x + 1.0}] [at 1 [expr {$flip_ring_outer - 0.3}]]
 
 puts "mirrors: labelling ports"
 proc port_label {name layer x y} {
@@ -511,9 +737,14 @@ proc port_label {name layer x y} {
 foreach net {da db} {
     port_label $net m2 0 [at [expr {$net eq "da" ? -1 : 1}] $track_d($net)]
 }
-foreach {net s} {xn -1 xp 1} {
-    port_label $net m2 [expr {([tcl::mathfunc::min {*}$reach($net)] + [tcl::mathfunc::max {*}$reach($net)]) / 2.0}] \
-        [at $s $track_d($net)]
+port_label xn m2 [expr {([tcl::mathfunc::min {*}$reach(xn)] + [tcl::mathfunc::max {*}$reach(xn)]) / 2.0}] \
+    [at -1 $track_d(xn)]
+foreach net {xp dump} {
+    port_label $net m2 [expr {([lindex $switch_lines($net) 0] + [lindex $switch_lines($net) 1]) / 2.0}] \
+        $switch_strap_d
+}
+foreach net {run steer runb steerb} {
+    port_label $net m1 {*}$switch_gate($net)
 }
 
 # Put each gate line's label between its first two vias
@@ -521,12 +752,11 @@ proc between {xs} {
     expr {([lindex $xs 0] + [lindex $xs 1]) / 2.0}
 }
 port_label vbnm m2 [between $gate_x(lower,vbnm)] [at -1 $ncascode_pad]
-port_label vbnx m2 [between $gate_x(upper,vbnx)] [at 1 $ncascode_pad]
 port_label vbpm m2 [between $gate_x(lower,vbpm)] [at -1 $pcascode_pad_inner]
-port_label vbpf m2 [between $gate_x(upper,vbpf)] [at 1 $pcascode_pad_inner]
-port_label vbpx m2 [between $gate_x(upper,vbpx)] [at 1 $pcascode_pad_inner]
-port_label vdd m1 0 [expr {[at -1 $flip_ring_outer] - 0.15}]
-port_label vss m1 [expr {-$vss_ring_x + 0.15}] 0
+foreach s {-1 1} {
+    port_label vdd m1 0 [at $s $vdd_bus_d]
+    port_label vss m1 [at $s [expr {$vss_ring_x + $ring_metal / 2.0 - 0.3}]] 0
+}
 
 puts "mirrors: flattening and writing GDS"
 select top cell
