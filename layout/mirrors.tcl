@@ -94,9 +94,9 @@ set well_overhang 0.415
 set well_gap 0.6
 set bus_half 1.2
 set ring_metal 2.0
-set source_strap 2.0
-set flip_strap 1.5
-set connector_x {vbnm -70.0 vbpm -74.0 vdd 72.0}
+set source_strap 0.4
+set track_gap 1.2
+set connector_x {vbnm -66.5 vbpm -69.0 vdd 66.5}
 array set pad_offset {nfet 0.275 pfet 0.32}
 
 proc on_grid {value} {
@@ -265,7 +265,9 @@ load mirrors_build
 # Stack buses, tracks, rows and rings outwards from the row, as distances from its centre
 set nbottom_pad [pad_d nfet $nbottom_w]
 set tap_d [expr {$nbottom_pad + 0.165 + $ring_clear}]
-set d [expr {$tap_d + $bus_half + $strap_gap}]
+set bus_inner [expr {$tap_d - 0.5}]
+set bus_outer [expr {$bus_inner + 2.0 * $bus_half}]
+set d [expr {$bus_outer + $track_gap}]
 foreach half $halves {
     set k 0
     foreach net $inner_tracks($half) {
@@ -310,21 +312,20 @@ puts "mirrors: placing nfet bottoms"
 set nf [llength $nbottom_row]
 set nets [column_nets $nbottom_row $nbottom_columns vss]
 set contact_end [contact_d $nbottom_w]
-set bus_outer [expr {$tap_d + $bus_half}]
 place mirrors_nbottom 0 0
 for {set k 0} {$k <= $nf} {incr k} {
     set x [column_x 0 $nbottom_l $nf $k]
     set net [lindex $nets $k]
 
-    # Run each source column on wide m1 from bus to bus, contacted along its whole contact
+    # Run each source column on m1 from bus to bus, contacted along its whole contact. The m1
+    # is kept to the column's width over the fingers, since more would load da and db.
     if {$net eq "vss"} {
-        set half [expr {$source_strap / 2.0}]
-        rect m1 [expr {$x - $half}] -$bus_outer [expr {$x + $half}] $bus_outer
+        rect m1 [expr {$x - $source_strap / 2.0}] -$bus_outer [expr {$x + $source_strap / 2.0}] $bus_outer
         mcon_line [expr {$x - 0.085}] -$contact_end [expr {$x + 0.085}] $contact_end
         foreach s {-1 1} {
             mcon $x [at $s $tap_d]
-            via1_area [expr {$x - $half}] [at $s [expr {$tap_d - $bus_half}]] \
-                [expr {$x + $half}] [at $s $bus_outer]
+            via1_area [expr {$x - $bus_half}] [at $s $bus_inner] \
+                [expr {$x + $bus_half}] [at $s $bus_outer]
         }
         continue
     }
@@ -351,7 +352,7 @@ for {set j 0} {$j < $nf} {incr j} {
     reach $gate $x
 }
 
-# Draw the tap strips and the source buses over them, m2 and m3 stacked
+# Draw the tap strips and the source buses over them on m2, which no metal1 riser needs
 set row_half [expr {[column_x 0 $nbottom_l $nf $nf] + 0.145}]
 set vss_ring_x [expr {$row_half + $ring_clear}]
 set ring_outer_x [expr {$vss_ring_x + $ring_metal - 0.3}]
@@ -360,9 +361,9 @@ foreach s {-1 1} {
     rect li [expr {-$vss_ring_x}] [expr {$y - 0.085}] $vss_ring_x [expr {$y + 0.085}]
     rect mvpsd [expr {-$vss_ring_x + 0.6}] [expr {$y - 0.085}] [expr {$vss_ring_x - 0.6}] [expr {$y + 0.085}]
     rect mvpsc [expr {-$vss_ring_x + 0.9}] [expr {$y - 0.085}] [expr {$vss_ring_x - 0.9}] [expr {$y + 0.085}]
-    set y1 [at $s [expr {$tap_d - $bus_half}]]
+    set y1 [at $s $bus_inner]
     set y2 [at $s $bus_outer]
-    via2_area -$ring_outer_x $y1 $ring_outer_x $y2
+    rect m2 -$ring_outer_x $y1 $ring_outer_x $y2
 }
 
 # Run the cascode sources and the row side drains to their tracks on metal3 risers, clear of
@@ -545,7 +546,7 @@ foreach s {-1 1} {
     foreach side {-1 1} {
         via1_area [at $side [expr {$vss_ring_x - 0.3}]] [at $s [expr {$vss_ring_d - 0.3}]] \
             [at $side $ring_outer_x] [at $s $ring_outer_d]
-        via1_area [at $side [expr {$vss_ring_x - 0.3}]] [at $s [expr {$tap_d - $bus_half}]] \
+        via1_area [at $side [expr {$vss_ring_x - 0.3}]] [at $s $bus_inner] \
             [at $side $ring_outer_x] [at $s $bus_outer]
     }
 
@@ -625,14 +626,15 @@ foreach half $halves {
     set nets [column_nets $row $flip_columns vdd]
     place mirrors_flip 0 [at $s $flip_d]
 
-    # Run sources on wide m1 to the outer side of the vdd ring, and drains inwards to their tracks
+    # Run sources on m1 to the outer side of the vdd ring, and drains inwards to their tracks
     for {set k 0} {$k <= $nf} {incr k} {
         set x [column_x 0 $flip_l $nf $k]
         set net [lindex $nets $k]
         if {$net eq "vdd"} {
-            set width [expr {$flip_strap / 2.0}]
+            set width [expr {$source_strap / 2.0}]
             rect m1 [expr {$x - $width}] [at $s [expr {$flip_d - $contact_end}]] \
                 [expr {$x + $width}] [at $s $flip_ring_outer]
+            rect m1 [expr {$x - $bus_half}] [at $s $flip_pad_outer] [expr {$x + $bus_half}] [at $s $flip_ring_outer]
             mcon_line [expr {$x - 0.085}] [at $s [expr {$flip_d - $contact_end}]] \
                 [expr {$x + 0.085}] [at $s [expr {$flip_d + $contact_end}]]
             continue
