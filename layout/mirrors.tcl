@@ -92,11 +92,11 @@ set track_half 0.22
 set strap_gap 0.6
 set well_overhang 0.415
 set well_gap 0.6
-set bus_half 1.2
+set bus_half 2.4
 set ring_metal 2.0
 set source_strap 0.4
-set track_gap 1.2
-set connector_x {vbnm -66.5 vbpm -69.0 vdd 66.5}
+set track_gap 1.6
+set connector_x {vbnm -66.5 vbpm -69.0 vdd 67.0} ;# vdd clear of the bottom row, whose gates it would load
 array set pad_offset {nfet 0.275 pfet 0.32}
 
 proc on_grid {value} {
@@ -172,11 +172,11 @@ proc reach {net x} {
 
 # Draw one island with the kit generator; each finger gets its own gate contacts, on m1
 # unless the fingers are too close for that
-proc device_cell {name kind w l nf} {
+proc device_cell {name kind w l nf {polycov 50}} {
     load $name
-    set viagate [expr {$l < 1.0 ? 0 : 50}]
+    set viagate [expr {$l < 1.0 ? 0 : $polycov}]
     set params [dict merge [sky130::sky130_fd_pr__${kind}_g5v0d10v5_defaults] \
-        [list w $w l $l nf $nf guard 0 topc 1 botc 1 polycov 50 viagate $viagate viasrc 0 viadrn 0 \
+        [list w $w l $l nf $nf guard 0 topc 1 botc 1 polycov $polycov viagate $viagate viasrc 0 viadrn 0 \
         diffcov $::diffcov]]
     sky130::sky130_fd_pr__${kind}_g5v0d10v5_draw $params
 }
@@ -252,7 +252,7 @@ proc column_nets {row columns supply} {
 puts "mirrors: drawing device cells"
 set cascode_fingers 4
 set pcascode_fingers 10
-device_cell mirrors_nbottom nfet $nbottom_w $nbottom_l [llength $nbottom_row]
+device_cell mirrors_nbottom nfet $nbottom_w $nbottom_l [llength $nbottom_row] 20
 device_cell mirrors_ncascode nfet $ncascode_w $ncascode_l $cascode_fingers
 device_cell mirrors_ncascode_dummy nfet $ncascode_w $ncascode_l 1
 device_cell mirrors_flip pfet $flip_w $flip_l [llength $flip_row(lower)]
@@ -265,7 +265,7 @@ load mirrors_build
 # Stack buses, tracks, rows and rings outwards from the row, as distances from its centre
 set nbottom_pad [pad_d nfet $nbottom_w]
 set tap_d [expr {$nbottom_pad + 0.165 + $ring_clear}]
-set bus_inner [expr {$tap_d - 0.5}]
+set bus_inner [expr {$tap_d - 0.3}]
 set bus_outer [expr {$bus_inner + 2.0 * $bus_half}]
 set d [expr {$bus_outer + $track_gap}]
 foreach half $halves {
@@ -324,8 +324,7 @@ for {set k 0} {$k <= $nf} {incr k} {
         mcon_line [expr {$x - 0.085}] -$contact_end [expr {$x + 0.085}] $contact_end
         foreach s {-1 1} {
             mcon $x [at $s $tap_d]
-            via1_area [expr {$x - $bus_half}] [at $s $bus_inner] \
-                [expr {$x + $bus_half}] [at $s $bus_outer]
+            via1_area [expr {$x - 1.0}] [at $s $bus_inner] [expr {$x + 1.0}] [at $s $bus_outer]
         }
         continue
     }
@@ -634,7 +633,7 @@ foreach half $halves {
             set width [expr {$source_strap / 2.0}]
             rect m1 [expr {$x - $width}] [at $s [expr {$flip_d - $contact_end}]] \
                 [expr {$x + $width}] [at $s $flip_ring_outer]
-            rect m1 [expr {$x - $bus_half}] [at $s $flip_pad_outer] [expr {$x + $bus_half}] [at $s $flip_ring_outer]
+            rect m1 [expr {$x - 1.0}] [at $s [expr {$flip_pad_outer + 0.3}]] [expr {$x + 1.0}] [at $s $flip_ring_outer]
             mcon_line [expr {$x - 0.085}] [at $s [expr {$flip_d - $contact_end}]] \
                 [expr {$x + 0.085}] [at $s [expr {$flip_d + $contact_end}]]
             continue
@@ -671,15 +670,23 @@ foreach half $halves {
     riser $gate_riser_x($gate) [at $s $flip_pad_inner] [at $s $track_d($gate)]
     reach $gate $gate_riser_x($gate)
 
-    # Draw the vdd well and a wide m1 bus over the outer side of its ring
+    # Draw the vdd well and a bus on m1 and m2 over the outer side of its ring
     set y1 [at $s $flip_ring_inner]
     set y2 [at $s $flip_ring_outer]
     box values [on_grid -$flip_ring_x]um [on_grid [expr {min($y1, $y2)}]]um \
         [on_grid $flip_ring_x]um [on_grid [expr {max($y1, $y2)}]]um
     sky130::mvnwell_draw
     mcon_line [expr {-$flip_ring_x + 0.3}] [expr {$y2 - 0.085}] [expr {$flip_ring_x - 0.3}] [expr {$y2 + 0.085}]
-    rect m1 [expr {-$flip_ring_x - 0.3}] [at $s [expr {$flip_ring_outer - 0.3}]] \
-        [expr {$vdd_x + 1.0}] [at $s [expr {$flip_ring_outer + $ring_metal - 0.3}]]
+    set y1 [at $s [expr {$flip_ring_outer - 0.3}]]
+    set y2 [at $s [expr {$flip_ring_outer + $ring_metal - 0.3}]]
+    set bus_end [expr {$vdd_x + 1.5}]
+    rect m1 [expr {-$flip_ring_x - 0.3}] $y1 $bus_end $y2
+    rect m2 [expr {-$flip_ring_x - 0.3}] $y1 $bus_end $y2
+    for {set x [expr {-$flip_ring_x + 1.0}]} {$x < $bus_end - 1.0} {set x [expr {$x + 6.0}]} {
+        if {abs($x) > 2.0} {
+            via1_area [expr {$x - 1.0}] $y1 [expr {$x + 1.0}] $y2
+        }
+    }
     set vdd_bus_d [expr {$flip_ring_outer + $ring_metal / 2.0 - 0.3}]
 }
 
@@ -721,15 +728,14 @@ foreach {gate pad} [list vbnm $ncascode_pad vbpm $pcascode_pad_inner] {
     riser $x -$pad $pad
 }
 
-# Join the two vdd buses on the right, on m3
+# Join the two vdd buses on m3
 set x [dict get $connector_x vdd]
 foreach s {-1 1} {
     set y1 [at $s [expr {$flip_ring_outer - 0.3}]]
     set y2 [at $s [expr {$flip_ring_outer + $ring_metal - 0.3}]]
-    via1_area [expr {$x - 1.0}] $y1 [expr {$x + 1.0}] $y2
-    via2_area [expr {$x - 1.0}] $y1 [expr {$x + 1.0}] $y2
+    via2_area [expr {$x - 1.5}] $y1 [expr {$x + 1.5}] $y2
 }
-rect m3 [expr {$x - 1.0}] [at -1 [expr {$flip_ring_outer - 0.3}]] [expr {$x + 1.0}] [at 1 [expr {$flip_ring_outer - 0.3}]]
+rect m3 [expr {$x - 1.5}] [at -1 [expr {$flip_ring_outer - 0.3}]] [expr {$x + 1.5}] [at 1 [expr {$flip_ring_outer - 0.3}]]
 
 puts "mirrors: labelling ports"
 proc port_label {name layer x y} {
@@ -756,7 +762,7 @@ proc between {xs} {
 port_label vbnm m2 [between $gate_x(lower,vbnm)] [at -1 $ncascode_pad]
 port_label vbpm m2 [between $gate_x(lower,vbpm)] [at -1 $pcascode_pad_inner]
 foreach s {-1 1} {
-    port_label vdd m1 0 [at $s $vdd_bus_d]
+    port_label vdd m2 0 [at $s $vdd_bus_d]
     port_label vss m1 [at $s [expr {$vss_ring_x + $ring_metal / 2.0 - 0.3}]] 0
 }
 
