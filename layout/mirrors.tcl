@@ -351,7 +351,7 @@ for {set j 0} {$j < $nf} {incr j} {
     reach $gate $x
 }
 
-# Draw the tap strips and the source buses over them on m2, which no metal1 riser needs
+# Draw the tap strips and the source buses over them on m2, above the metal1 risers that cross them
 set row_half [expr {[column_x 0 $nbottom_l $nf $nf] + 0.145}]
 set vss_ring_x [expr {$row_half + $ring_clear}]
 set ring_outer_x [expr {$vss_ring_x + $ring_metal - 0.3}]
