@@ -23,21 +23,21 @@ array set gate_net {
     MDAC vbnm MDBC vbnm MSAC vbnm MSBC vbnm MFAC vbnm MFBC vbnm
     MPFA fa MPXA fa MPFB fb MPXB fb
     MPFAC vbpm MPXAC vbpm MPFBC vbpm MPXBC vbpm
-    MRUNN run MDUMPN steer MRUNP runb MDUMPP steerb
+    MRUNN run MDUMPN steer
 }
 array set drain_net {
     MDA nda MDB ndb MSA nsa MSB nsb MFA nfa MFB nfb
     MDAC da MDBC db MSAC xpi MSBC xn MFAC fa MFBC fb
     MPFA pfa MPXA pxa MPFB pfb MPXB pxb
     MPFAC fa MPXAC xn MPFBC fb MPXBC xpi
-    MRUNN xp MDUMPN dump MRUNP xp MDUMPP dump
+    MRUNN xp MDUMPN dump
 }
 array set source_net {
     MDA vss MDB vss MSA vss MSB vss MFA vss MFB vss
     MDAC nda MDBC ndb MSAC nsa MSBC nsb MFAC nfa MFBC nfb
     MPFA vdd MPXA vdd MPFB vdd MPXB vdd
     MPFAC pfa MPXAC pxa MPFBC pfb MPXBC pxb
-    MRUNN xpi MDUMPN xpi MRUNP xpi MDUMPP xpi
+    MRUNN xpi MDUMPN xpi
 }
 
 # The cell is a mirror image about the nfet bottom row. Every net of the da side (da, nda, nfa, nsb,
@@ -68,10 +68,8 @@ array set pcascode_row {
     lower {MPFAC MPXAC}
     upper {MPFBC MPXBC}
 } ;# a well each, tied to its source, with a dummy on each end source column; fa's cascode on fa's side
-set nswitch_row {MRUNN MRUNN MDUMPN MDUMPN}
-set nswitch_columns {s d s d s} ;# xpi on the shared columns; run and dump mirror each other about the centre
-set pswitch_row {MRUNP MRUNP MRUNP MRUNP MRUNP MRUNP MDUMPP MDUMPP MDUMPP MDUMPP MDUMPP MDUMPP}
-set pswitch_columns {s d s d s d s d s d s d s} ;# columns 4 to 8 line up with the nfet switch's, net for net
+set nswitch_row {MRUNN MDUMPN}
+set nswitch_columns {d s d} ;# xpi on the shared source, so run and dump mirror each other about it
 
 # Set the x of each pfet cascode well and of the switches (um)
 set pcascode_x {-16.0 16.0}
@@ -259,7 +257,6 @@ device_cell mirrors_flip pfet $flip_w $flip_l [llength $flip_row(lower)]
 device_cell mirrors_flip_dummy pfet $flip_w $flip_dummy_l 1
 device_cell mirrors_pcascode pfet $pcascode_w $pcascode_l $pcascode_fingers
 device_cell mirrors_nswitch nfet $switch_w $switch_l [llength $nswitch_row]
-device_cell mirrors_pswitch pfet $switch_w $switch_l [llength $pswitch_row]
 load mirrors_build
 
 # Stack buses, tracks, rows and rings outwards from the row, as distances from its centre
@@ -438,58 +435,32 @@ foreach half $halves {
     }
 }
 
-# The nfet switches sit inside the vss ring under the xpi track, and the pfet switches in a well
-# of their own above it, column over column, so that xpi, xp and dump each join on one m1 line.
+# The switches sit inside the vss ring under the xpi track. xpi leaves their shared source to its
+# track, and xp and dump cross the ring on m1 to a pad each above the cascode wells' inner edge.
 puts "mirrors: placing switches"
 set nswitch_d [expr {$vss_ring_d - $ring_clear - 0.165 - [pad_d nfet $switch_w]}]
-set pswitch_ring_inner $pcascode_ring_inner
-set pswitch_pad [pad_d pfet $switch_w]
-set pswitch_d [expr {$pswitch_ring_inner + $ring_clear + 0.165 + $pswitch_pad}]
-set switch_strap_d [expr {$pswitch_d + $pswitch_pad + 0.9}]
-set pswitch_ring_outer [expr {$switch_strap_d + $track_half + 0.4 + $ring_clear}]
+set switch_strap_d [expr {$pcascode_ring_inner + $ring_clear}]
 set switch_end [contact_d $switch_w]
 set nf_n [llength $nswitch_row]
-set nf_p [llength $pswitch_row]
 set nnets [column_nets $nswitch_row $nswitch_columns xpi]
-set pnets [column_nets $pswitch_row $pswitch_columns xpi]
-set offset [expr {($nf_p - $nf_n) / 2}]
 place mirrors_nswitch $switch_x $nswitch_d
-place mirrors_pswitch $switch_x $pswitch_d
-set bottom_end [expr {$pswitch_d - $switch_end}]
-set top_end [expr {$pswitch_d + $switch_end}]
 for {set k 0} {$k <= $nf_n} {incr k} {
     set x [column_x $switch_x $switch_l $nf_n $k]
-    if {[lindex $nnets $k] ne [lindex $pnets [expr {$k + $offset}]]} {
-        error "mirrors: switch column $k does not meet its pfet column"
-    }
-    leave $x [expr {$nswitch_d + $switch_end}] $bottom_end
-    mcon $x $bottom_end
+    set net [lindex $nnets $k]
     lappend ring_crossings $x
-    if {[lindex $nnets $k] eq "xpi"} {
+    if {$net eq "xpi"} {
+        leave $x [expr {$nswitch_d + $switch_end}] $track_d(xpi)
         via1 $x $track_d(xpi)
         reach xpi $x
-    }
-}
-for {set k 0} {$k <= $nf_p} {incr k} {
-    set x [column_x $switch_x $switch_l $nf_p $k]
-    set net [lindex $pnets $k]
-    if {$net eq "xpi"} {
-        if {$k < $offset || $k > $offset + $nf_n} {
-            leave $x $bottom_end $track_d(xpi)
-            via1 $x $track_d(xpi)
-            reach xpi $x
-        }
     } else {
-        leave $x $top_end $switch_strap_d
-        via1 $x $switch_strap_d
-        lappend switch_lines($net) $x
+        set y [expr {$switch_strap_d + ($net eq "dump" ? $track_pitch : 0.0)}]
+        leave $x [expr {$nswitch_d + $switch_end}] $y
+        via1 $x $y
+        set switch_end_of($net) [list $x $y]
     }
-}
-foreach net [array names switch_lines] {
-    strap $switch_strap_d $switch_lines($net)
 }
 
-# Join each device's gates on li and bring them to m1 at one of their columns for the label
+# Join each device's gates on li and bring them to m1 over one of their fingers for the label
 proc join_gates {row x0 l y side column_of} {
     set nf [llength $row]
     set j 0
@@ -499,24 +470,15 @@ proc join_gates {row x0 l y side column_of} {
         while {$last + 1 < $nf && [lindex $row [expr {$last + 1}]] eq $device} { incr last }
         set x1 [finger_x $x0 $l $nf $j]
         set x2 [finger_x $x0 $l $nf $last]
-        rect li [expr {$x1 - 0.085}] [expr {$y - 0.085}] [expr {$x2 + 0.085}] [expr {$y + 0.085}]
-        set x [column_x $x0 $l $nf [dict get $column_of $device]]
+        rect li [expr {$x1 - 0.2}] [expr {$y - 0.085}] [expr {$x2 + 0.2}] [expr {$y + 0.085}]
+        set x [finger_x $x0 $l $nf [dict get $column_of $device]]
         mcon $x $y
         strip $x $y [expr {$y + $side * 0.6}]
         set ::switch_gate($::gate_net($device)) [list $x [expr {$y + $side * 0.5}]]
         set j [expr {$last + 1}]
     }
 }
-join_gates $nswitch_row $switch_x $switch_l [expr {$nswitch_d - [pad_d nfet $switch_w]}] -1 {MRUNN 1 MDUMPN 3}
-join_gates $pswitch_row $switch_x $switch_l [expr {$pswitch_d + $pswitch_pad}] 1 {MRUNP 2 MDUMPP 10}
-
-# Draw the switch well, tied to vdd at its own tap
-set ring_half [expr {$nf_p * ($switch_l + 0.29) / 2.0 + 0.145 + $ring_clear}]
-box values [on_grid [expr {$switch_x - $ring_half}]]um [on_grid $pswitch_ring_inner]um \
-    [on_grid [expr {$switch_x + $ring_half}]]um [on_grid $pswitch_ring_outer]um
-sky130::mvnwell_draw
-set switch_tie_x [expr {$switch_x + $ring_half - 0.6}]
-mcon $switch_tie_x $pswitch_ring_outer
+join_gates $nswitch_row $switch_x $switch_l [expr {$nswitch_d - [pad_d nfet $switch_w]}] -1 {MRUNN 0 MDUMPN 1}
 
 puts "mirrors: drawing the vss ring"
 box values [on_grid -$vss_ring_x]um [on_grid -$vss_ring_d]um [on_grid $vss_ring_x]um [on_grid $vss_ring_d]um
@@ -690,9 +652,6 @@ foreach half $halves {
     set vdd_bus_d [expr {$flip_ring_outer + $ring_metal / 2.0 - 0.3}]
 }
 
-# Tie the switch well up to the upper vdd bus
-strip $switch_tie_x $pswitch_ring_outer $vdd_bus_d
-
 puts "mirrors: drawing tracks"
 
 # Give the row side tracks one span, so that da, db and the bottom drains are all alike, and
@@ -747,11 +706,12 @@ foreach net {da db} {
 }
 port_label xn m2 [expr {([tcl::mathfunc::min {*}$reach(xn)] + [tcl::mathfunc::max {*}$reach(xn)]) / 2.0}] \
     [at -1 $track_d(xn)]
+port_label xpi m2 [expr {([tcl::mathfunc::min {*}$reach(xpi)] + [tcl::mathfunc::max {*}$reach(xpi)]) / 2.0}] \
+    $track_d(xpi)
 foreach net {xp dump} {
-    port_label $net m2 [expr {([lindex $switch_lines($net) 0] + [lindex $switch_lines($net) 1]) / 2.0}] \
-        $switch_strap_d
+    port_label $net m2 {*}$switch_end_of($net)
 }
-foreach net {run steer runb steerb} {
+foreach net {run steer} {
     port_label $net m1 {*}$switch_gate($net)
 }
 
