@@ -92,6 +92,16 @@ offset200: netlist layout model
 	python3 bench/offset_spread.py build/signoff/bohlin.sim.offset/spec/offset doc/offset_200.rst --corner tt \
 	  --command "$(OFFSET200)" --commit $$(git rev-parse --short HEAD)
 
+# the core's bench with the wiring's resistance extracted, from a scratch configuration, outside CI
+.PHONY: core_rc
+core_rc: netlist layout
+	@mkdir -p build/core_rc
+	@{ sed '/^\[\[spec\]\]/,$$d' signoff/core.toml; \
+	  for cell in quad mirrors; do printf '\n[[cell]]\nname = "%s"\nparasitics = "rc"\n' $$cell; done; \
+	} > build/core_rc/core.toml
+	@signoff sim -j 3 --out build/core_rc/run build/core_rc/core.toml core --corner tt,ss_cold,ff_hot \
+	  > build/core_rc/sim.log 2>&1; status=$$?; cat build/core_rc/sim.log; exit $$status
+
 # crossings of the specification's ranges, outside CI
 .PHONY: crossings
 crossings: netlist model

@@ -28,14 +28,6 @@ foreach difference 0 10u 20u
   * waveform for the ready-high error, read by ready_valid.py
   let io = 1e6*i(vmeas)
   wrdata ready_{$difference}.txt io ready vdd
-
-  * ready's first fall after each pulse, for the log
-  let margin = v(ready) - 0.5*v(vdd)
-  let short_fall = -1
-  let long_fall = -1
-  meas tran short_fall when margin=0 fall=1 from=29u to=49u
-  meas tran long_fall when margin=0 fall=1 from=49u to=53u
-  print short_fall long_fall
 end
 .endc
 

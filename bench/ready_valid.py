@@ -33,10 +33,10 @@ def load(path):
 
 
 def mean_over(time, value, start, stop):
-    """Time-weighted mean of value over [start, stop]."""
+    """Mean of value over [start, stop), sampled evenly."""
     if start < time[0] or stop > time[-1] or stop <= start:
         raise ValueError(f"the span {start:g} to {stop:g} s is outside the run")
-    grid = np.linspace(start, stop, 201)
+    grid = np.linspace(start, stop, 200, endpoint=False)
     return float(np.mean(np.interp(grid, time, value)))
 
 

@@ -430,3 +430,35 @@ slew it, and ``ready`` rose 15.8 to 16.9 us after ``en`` instead of 13.0 to 14.0
 (``make crossings`` at commit 680b8f7). The bench now ramps the supply over 2 us, reads the output
 from 25 us, more than 5 us after ``ready`` at every corner, and withholds the gain of any sample
 whose ``ready`` has not risen by 23 us, so that such a sample fails its gain row.
+
+Steering into vret before follower A is up
+------------------------------------------
+
+The first steering line turned the dump switch on as soon as ``good`` rose. Follower A was then
+still unbiased, so the xp copy's net current charged vret from 1.1 V to 2.9 V within 1 us, the
+supply-good replica (whose gate is on vret) read no headroom, and ``ready`` never rose
+(``signoff sim`` of the wake-up bench at tt on a scratch netlist of the enable). The dump switch
+now waits for ``fed``, about 4 us after ``live``. At ss_cold with 10 uA of input the same loop came
+back after a loss of ibias, because follower A's nfet cascode line took more than 5 us to rise
+through MPF1 (W 0.42, L 8) and the new 0.5 pF gate on it. MPF1 is now W 1, L 2, and the line is
+up about 1 us after ``good``.
+
+Steering switches with pfets in a vdd well
+------------------------------------------
+
+The first steering cell passed xpi to xp and to dump through transmission gates whose pfets sat in
+a well at vdd. Their junctions coupled supply steps into iout: a 10 ns dip moved the output by
+-6.0 uA within 4 ns, against -3.6 uA without the pfets and -2.5 uA on the cell before steering
+(``dip`` bench at tt, schematic). With 1 to 2 ns gate edges their charge also gave a 29.7 uA
+spike at the release with 10 uA of input (``loss_peak``). The switches are now single nfets, CDTA1
+ties xpi to its output, and the release and steer lines have edges of about 10 ns. The run
+switch was then halved to one 5 um finger, because its gate sits at vdd and coupled supply ripple
+into iout: ``psr_2mhz`` read 1.01 uA/V at ss_cold with two fingers and 0.89 with one (schematic).
+
+A delay that started released
+-----------------------------
+
+The release delay's capacitor first sat from ``readyd`` to vss. On a 1 us supply ramp it held
+``readyd`` low while vdd rose, so ``release`` followed vdd and passed the xp copy to iout for about
+20 ns near 1.1 V of supply: ``ramp_fast_blank`` read 4.8, 6.3 and 2.6 uA at tt, ss_cold and
+ff_hot (schematic). The capacitor now sits from ``readyd`` to vdd, so the delay starts blanked.

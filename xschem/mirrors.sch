@@ -137,7 +137,7 @@ C {lab_pin.sym} 1280 490 1 0 {name=l11_s lab=nfa}
 N 1280 440 1320 440 {lab=vss}
 C {lab_pin.sym} 1320 440 0 0 {name=l11_b lab=vss}
 T {cascode, matches MDAC} 1330 480 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 660 0 0 {name=MRUNN W=10 L=0.5 nf=2 mult=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 660 0 0 {name=MRUNN W=5 L=0.5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 20 630 20 610 {lab=xp}
 C {lab_pin.sym} 20 610 3 0 {name=l12_d lab=xp}
 N -20 660 -50 660 {lab=run}
@@ -146,8 +146,8 @@ N 20 690 20 710 {lab=xpi}
 C {lab_pin.sym} 20 710 1 0 {name=l12_s lab=xpi}
 N 20 660 60 660 {lab=vss}
 C {lab_pin.sym} 60 660 0 0 {name=l12_b lab=vss}
-T {passes xpi to xp near 1.1 V (CDTA2's iout), 0.4 to 0.9 kOhm over the corners} 70 700 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 660 0 0 {name=MDUMPN W=10 L=0.5 nf=2 mult=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {passes xpi to xp near 1.1 V (CDTA2's iout), 0.8 to 1.8 kOhm over the corners; one finger, since its gate rides on vdd and couples supply ripple into iout} 70 700 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 420 660 0 0 {name=MDUMPN W=5 L=0.5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 440 630 440 610 {lab=dump}
 C {lab_pin.sym} 440 610 3 0 {name=l13_d lab=dump}
 N 400 660 370 660 {lab=steer}

@@ -24,18 +24,14 @@ set cdtap = ( xdifferencer.xmp1 xdifferencer.xmp2 xdifferencer.xmp3 xdifferencer
 set followern = ( xmn1 xmn2 xmn3 xmn4 )
 set followerp = ( xmp0 xmp7 xmp1 xmp2 xmp3 xmp4 xmp5 xmp6 )
 
-* the enable's source and diode of the vbpx2 line are read for saturation
-set enablen = ( xenable.xmnd )
-set enablep = ( xenable.xmpd )
-
 * Switches in series with the lines of the signal path must stay on, so each is read for
-* Vgs - Vth - |Vds|. A gate of two switches in parallel (vbn) or a transmission gate (vbnc,
-* vbnx2) is on while either half is, so it takes the better half at each instant. The gates
-* are those of vbn, vbnc, vbnx2, the vbpx2 tie and feed, vbncf and vbpcf, in that order.
-set firsts = ( xenable.xmns1b xenable.xmns3 xenable.xmnx2 xenable.xmnx3 xenable.xmnds xenable.xmpf1 xenable.xmnc1 )
-set firstkinds = ( n n n n n p n )
-set seconds = ( xenable.xmns1 xenable.xmps3 xenable.xmpx1 xenable.xmnx3 xenable.xmnds xenable.xmpf1 xenable.xmnc1 )
-set secondkinds = ( n p p n n p n )
+* Vgs - Vth - |Vds|. A gate of two switches in parallel (vbn) or a transmission gate (vbnc)
+* is on while either half is, so it takes the better half at each instant. The gates are
+* those of vbn, vbnc, vbncf and vbpcf, then the switch that passes CDTA2's xp copy to iout.
+set firsts = ( xenable.xmns1b xenable.xmns3 xenable.xmpf1 xenable.xmnc1 xcdta2.xmirrors.xmrunn )
+set firstkinds = ( n n p n n )
+set seconds = ( xenable.xmns1 xenable.xmps3 xenable.xmpf1 xenable.xmnc1 xcdta2.xmirrors.xmrunn )
+set secondkinds = ( n p p n n )
 
 * step through rest (1), full scale up (2) and down (3); idiff moves both inputs
 foreach state 1 2 3
@@ -65,7 +61,7 @@ foreach state 1 2 3
   echo "lines at state $state: vbpm $&vbpm_now vbnm $&vbnm_now vbpx $&vbpx_now vcg2 $&vcg2_now vcg $&vcg_now"
 
   * read the margin of each device, in mV
-  foreach dev $biasn $enablen
+  foreach dev $biasn
     let margin = 1e3 * (@m.xdut.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
     let vds_now = @m.xdut.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vds]
     let vdsat_now = @m.xdut.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
@@ -75,7 +71,7 @@ foreach state 1 2 3
       set worstdcname = "$dev $state"
     end
   end
-  foreach dev $biasp $enablep
+  foreach dev $biasp
     let margin = 1e3 * (@m.xdut.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xdut.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
     let vds_now = @m.xdut.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vds]
     let vdsat_now = @m.xdut.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
@@ -158,10 +154,10 @@ end
 
 * Save only what the sines are read by: the nodes of the budget and each device's margin terms
 save i(vmeas) xdut.xp1 xdut.z1 xdut.z2
-foreach dev $biasn $enablen
+foreach dev $biasn
   save @m.xdut.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 end
-foreach dev $biasp $enablep
+foreach dev $biasp
   save @m.xdut.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
 end
 foreach cdta xcdta1 xcdta2
@@ -217,7 +213,7 @@ foreach state 4 5
   echo "z2_v_$state = $&z2_low to $&z2_high"
 
   * read the least margin of each device over the window, with its Vds and Vdsat there
-  foreach dev $biasn $enablen
+  foreach dev $biasn
     let margin = 1e3 * (@m.xdut.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.{$dev}.msky130_fd_pr__nfet_g5v0d10v5[vdsat]) + outside
     let least = minimum(margin)
     let pick = margin le least
@@ -229,7 +225,7 @@ foreach state 4 5
       set worstacname = "$dev $state"
     end
   end
-  foreach dev $biasp $enablep
+  foreach dev $biasp
     let margin = 1e3 * (@m.xdut.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xdut.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vdsat]) + outside
     let least = minimum(margin)
     let pick = margin le least

@@ -32,7 +32,7 @@ foreach node vrefin vret
   let at2 = m[10]
   echo "node $node $&at1 $&at2"
 end
-foreach node vrq z1 z2 xp1 vbp vbpc vbpm vbpx vcg vcg2 vbpx2 vbpcf vbn vbnc vbnm vbnx2 vbncf xcdta2.xdifferencer.vbpl xcdta2.xmirrors.pxb xcdta1.xmirrors.pxa xcdta2.xmirrors.pxa xfollowerb.tail xfollowerb.fold1 xfollowerb.fold2 xfollowerb.top2 xenable.replica
+foreach node vrq z1 z2 xp1 vbp vbpc vbpm vbpx vcg vcg2 vbpcf vbn vbnc vbnm vbncf xcdta2.xdifferencer.vbpl xcdta2.xmirrors.pxb xcdta1.xmirrors.pxa xcdta2.xmirrors.pxa xfollowerb.tail xfollowerb.fold1 xfollowerb.fold2 xfollowerb.top2 xenable.replica
   let m = 1e3*mag(v(xdut.$node))
   let at1 = m[0]
   let at2 = m[10]
