@@ -6,9 +6,9 @@ second reading of the plan and the specification, which was then checked here in
 DR11 to DR16 come from a review of the first cut as landed, and DR17 to DR21 from a review of the
 plan for the corners, the drawn core and the model. DR22 to DR35 come from a review of the landing
 that met the specification, and DR36 to DR40 from a review of the plan for the work after it.
-DR44 and DR45 come from a review of the headroom, redrawn core and enable landing, which drove
-the filter at full scale at 1 and 2 MHz; its other findings belong to the ready and mirrors work
-and are added with it.
+DR41 to DR48 come from a review of the headroom, redrawn core and enable landing, which read the
+waveforms around each event, drove the filter at full scale at 1 and 2 MHz and extracted the
+wiring's resistance, and DR49 and DR50 from a review of the plan for the ready contract.
 Each finding names the failing case, how serious it is, the fix taken, and the test or run of
 this project that covers it. Where a finding is covered only by a later part, the part is on
 ``signoff/pending``. Figures in the failing-case column are the review's estimates from the
@@ -315,6 +315,37 @@ plan, except where a bench is named.
      - The core was redrawn once with its rows set on it, the bias lines were fixed before the
        enable's switches, and the enable is drawn in xschem from the start.
      - ``signoff/core.toml``; ``xschem/enable.sch``
+   * - DR41
+     - Ready rose before the output was released, and the release was not smooth: on every
+       wake-up the output was 31.5 to 41.2 uA off its settled value within 0.3 us after ready
+       rose, with the wrong sign at first, because the blanking cut the xp copy's cascode gates
+       and vbpx2 took 400 ns to return where vbnx2 took 70 ns.
+     - a false current-limit trip on every enable and every recovery
+     - The xp copy's two halves meet at an inner node, xpi, which a run switch passes to iout and
+       a dump switch steers into vret. Every cascode gate and inner node keeps its level while the
+       output is steered away, and the release, about 20 ns after ready, is a step of about
+       10 ns.
+     - rows ``wakeup_valid``, ``ramp_fast_valid``, ``ramp_slow_valid``, ``en_pulse_valid`` and
+       ``loss_valid`` at every corner with 0, 10 and 20 uA of input (``bench/ready_valid.py``);
+       ``loss_peak``
+   * - DR42
+     - A 30 ns supply dip to 2.3 V dropped good for about 15 ns, but the timer never restarted,
+       so ready stayed high while the output rang from -8.9 to +30.9 uA.
+     - a false trip with ready high on a plausible supply disturbance
+     - Any loss of good sets a restart latch, which empties the timer capacitor and holds it
+       empty until good is back; ready is set only by the timer.
+     - row ``dip_valid`` (``bench/dip.sp``), open: the output moves by about 5 uA within the
+       first nanosecond of a 10 ns supply edge, before ready can fall (three attempts in
+       ``signoff/bohlin.toml``); row ``en_pulse_valid`` with a 20 ns pulse of en
+   * - DR43
+     - The output was blanked before ready fell: 10.3 uA low for 73 ns with ready high on a fall
+       of vdd, and a 13 uA spike 7 ns after en fell, with ready high until 52 ns.
+     - a blind comparator while the output is declared valid
+     - Ready falls one gate after good, and the output is steered away about 20 ns after ready
+       falls. The bias lines power down about 50 ns after en and the followers' lines about
+       60 ns after good.
+     - the ready-high rows over the falling edges of the ``ibias_loss``, ``dip`` and
+       ``en_pulse`` benches
    * - DR44
      - CDTA2's p input was biased at 25 uA, but near f0 CDTA1's xp output carries the whole input
        (z1 is a band-pass node). With a 20 uA peak sine at 2 MHz, xp1 swung 0.61 to 2.74 V at tt,
@@ -337,3 +368,41 @@ plan, except where a bench is named.
        vret.
      - rows ``psr_1mhz`` and ``psr_2mhz`` at every corner (``bench/psr.sp``); the
        ``supply_path`` block bench
+   * - DR46
+     - The mirrors' nfet bottoms returned their current through two li1 tap strips 0.17 um wide
+       and 135.8 um long; with the wiring's resistance extracted their sources sat 42 to 128 mV
+       above vss and the core's xp read -0.51 uA at zero input.
+     - a systematic offset that no capacitance-only run sees
+     - The mirrors were redrawn with an m2 source bus 4.8 um wide over each tap strip, tied to
+       the ring at both ends, m1 over every source column, metal on every side of the ring and
+       vss labelled on two sides.
+     - core row ``zero_output`` at every corner; ``make core_rc`` (design notes, Extracted core)
+   * - DR47
+     - The quad's sa and sb tracks were neither mirror images nor equal (248.0 against
+       236.6 fF), sb ran 0.9 um from inp, and the mirrors' rows were one island per finger.
+     - a broken track rule feeding z into one source node
+     - The quad's tails moved into its row, so sa and sb run on mirrored tracks of 282.7 um each,
+       22 um from the other input; the mirrors' bottom row and flip wells are one island each
+       with shared drains.
+     - the extracted capacitances side by side in the design notes (Extracted core)
+   * - DR48
+     - The offset figures in the pending list and the design notes disagreed with the README.
+     - figures that disagree
+     - The 200-seed figure is quoted beside the locked 40 wherever the offset is given, from one
+       run at the final commit.
+     - ``make offset200`` (``doc/offset_200.rst``)
+   * - DR49
+     - As first planned, the release shared ready's edge and the blanked rows were read from the
+       instant ready fell, so the rows contradicted one another.
+     - rows that no design could meet
+     - The release follows ready by about 20 ns, the first 100 ns after each rise of ready belong
+       to the release, and the while-low rows are read from 100 ns after ready falls.
+     - the windows of ``bench/ready_valid.py`` and of the blank rows, with its tests
+       (``tests/test_ready_valid.py``)
+   * - DR50
+     - A loss of ibias moves the output by about 1 uA within 40 ns, before a current-comparing
+       detector can trip.
+     - a 1 uA limit that cannot be met
+     - The ready-high limit for a loss of ibias is 2 uA; the bias-good threshold moved from 78%
+       to 86% of the vbn copy's current, so ready falls 33 to 39 ns after the loss.
+     - row ``loss_valid``
