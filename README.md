@@ -107,14 +107,23 @@ figures and the supply path, traced node by node, are in `doc/design_notes.rst`.
 | `vrefin` | voltage in | 1.1 V | reference for `vret` and the quads, taken through 10 kOhm in the benches |
 | `ibias` | current in | 10 uA sunk | the one bias current, constant over temperature |
 | `en` | logic in | vdd level, threshold near vdd/2 | high runs the filter; low turns the bias off, keeps `ibias` sunk and holds the output at zero |
-| `ready` | logic out | vdd level | high once the bias is good, the supply has its headroom and the filter has settled; the output is blanked while it is low |
+| `ready` | logic out | vdd level | high only while the output is within 1 uA of its settled value (2 uA on a loss of `ibias`); falls first on any loss of `en`, bias or supply headroom |
 | `vdd`, `vss` | supply | 3.0 to 3.6 V | |
 
-Read the output only while `ready` is high. On `en`, on a supply ramp and after a loss of
-`ibias`, `ready` rises only after the output has settled, and the output stays within 0.5 uA of
-zero while `ready` is low. The output swings by up to 30 uA for about 0.6 us just after `ready`
-rises, so ignore its first microsecond. The enable and its figures are in `doc/design_notes.rst` (Enable and
-ready).
+The contract with your comparator is that whenever `ready` is high, the output is within 1 uA of
+its reference value: the settled output after `en` rises, a supply ramp or a recovery, and the
+output just before a loss. The first 100 ns after each rise of `ready` are left out, because the
+output is released about 20 ns after `ready` rises, in a step of about 10 ns. On a loss of `en`,
+of `ibias` or of supply headroom, `ready` falls first and the output is steered away from `iout`
+about 20 ns later; from 100 ns after `ready` falls until it rises again the output stays within
+0.5 uA of zero (2 uA after a loss of `ibias`). Any loss of good, even one of 15 ns, runs the whole
+settle time of 7 to 9 us again. A loss of `ibias` moves the output by about 1 uA before any
+detector can see it, so for that event the limit is 2 uA.
+
+Note that a supply step of about 1 V in 10 ns moves the output by about 5 uA within its first
+nanosecond, before `ready` can fall (row `dip_valid`, open). Keep fast supply steps off `vdd`, or
+ignore the comparator for about 100 ns after one. The enable and its figures are in
+`doc/design_notes.rst` (Enable and ready).
 
 Note that `vret` is not held exactly at `vrefin`. At 20 uA of output current it moves by 25 to
 36 mV (row `vret_shift`), so a comparator that reads the filtered current as a voltage must take
@@ -155,7 +164,7 @@ crossings, at 1 MHz (`headroom_ac`). CI prints it at the end of every run.
 
 | path | contents |
 |---|---|
-| `xschem/` | leaf cells: device tables (`*.toml`), the schematics typed out from them by `typeout.py`, and the enable leaf, drawn by hand (`enable.sch`) |
+| `xschem/` | leaf cells: device tables (`*.toml`), the schematics typed out from them by `typeout.py`, and the enable leaf, drawn in xschem (`enable.sch`) |
 | `layout/` | Magic Tcl scripts that draw the quad and mirrors, and the picture script |
 | `model/` | the CDTA's Verilog-A model, its fitting bench and decks, and the model records |
 | `spice/` | `cdta.spice` and `bohlin.spice`, the hand-written levels above the leaves |
