@@ -127,7 +127,7 @@ foreach state 1 2 3
   end
 
   * read how far each switch gate is on, in mV
-  foreach gate 1 2 3 4 5 6 7
+  foreach gate 1 2 3 4 5
     set first = $firsts[$gate]
     set firstkind = $firstkinds[$gate]
     set second = $seconds[$gate]
@@ -176,7 +176,7 @@ foreach follower xfollowera xfollowerb
     save @m.xdut.{$follower}.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.{$follower}.{$dev}.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
   end
 end
-foreach gate 1 2 3 4 5 6 7
+foreach gate 1 2 3 4 5
   set first = $firsts[$gate]
   set firstkind = $firstkinds[$gate]
   set second = $seconds[$gate]
@@ -289,7 +289,7 @@ foreach state 4 5
       end
     end
   end
-  foreach gate 1 2 3 4 5 6 7
+  foreach gate 1 2 3 4 5
     set first = $firsts[$gate]
     set firstkind = $firstkinds[$gate]
     set second = $seconds[$gate]
