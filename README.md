@@ -36,66 +36,73 @@ rather than 1/2 and the response stays close to a Butterworth.
 
 ## Results
 
-Every figure below is from `signoff run signoff/bohlin.toml` (signoff 1.6c) in the CI run of
-commit 12e5f32 on a clean clone, in which the quad and mirrors of both CDTAs run from their drawn
-and extracted layouts (capacitance only) and every other block, the enable included, from its
-xschem schematic with junction areas. signoff labels every row of this configuration "on the
-schematic"; the run's `cells.spice` shows the two drawn cells extracted. Corners: tt is typical
-at 3.3 V and 27 C, ss_cold is slow at 3.0 V and -40 C with high resistors and capacitors, ff_hot
-is fast at 3.6 V and 125 C with low resistors and capacitors. The commit after it only lengthens
-the offset bench's largest time step, which changed no sample's figure in its sixth digit. The
-datasheet, `doc/datasheet.rst`, is still of commit 0c09b89 and is rebuilt with the model work.
+Every figure below is from `signoff run signoff/bohlin.toml` (signoff 1.6c) at commit 754767e,
+in which the quad and mirrors of both CDTAs run from their drawn and extracted layouts
+(capacitance only) and every other block, the enable included, from its xschem schematic with
+junction areas. signoff labels every row of this configuration "on the schematic"; the run's
+`cells.spice` shows the two drawn cells extracted. Corners: tt is typical at 3.3 V and 27 C,
+ss_cold is slow at 3.0 V and -40 C with high resistors and capacitors, ff_hot is fast at 3.6 V
+and 125 C with low resistors and capacitors. The commits after it change no cell, only a planted
+slip, the headroom bench's list of switches and documents. The datasheet, `doc/datasheet.rst`,
+is still of commit 0c09b89 and is rebuilt with the model work.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_tt, function: start-up and full-scale step, worst error (%) | at most 3 | 0.161 | 0.147 | 0.185 |
-| f3db (MHz) | 1.4 to 2.8 | 1.975 | 1.817 | 2.188 |
+| function_tt, function: start-up and full-scale step, worst error (%) | at most 3 | 0.162 | 0.155 | 0.186 |
+| f3db (MHz) | 1.4 to 2.8 | 1.974 | 1.815 | 2.187 |
 | dc_gain | 0.98 to 1.02 | 0.9984 | 0.9986 | 0.9980 |
-| offset_sigma, 40 seeds (uA) | at most 0.4 | 0.251 | | |
+| offset_sigma, 40 seeds (uA) | at most 0.4 | 0.312 | | |
 | cm_change (uA) | at most 0.2 | 0.0019 | 0.0040 | 0.0014 |
 | thd (dB) | -150 to -40 | -51.1 | -50.4 | -50.6 |
 | follower_pm, worst of four loops (degrees) | at least 55 | 66.2 | 67.1 | 65.0 |
-| power (mW) | at most 5 | 2.86 | | |
-| model_f3db: model against transistors (%) | at most 5 | 1.11 | 1.25 | 1.18 |
+| power (mW) | at most 5 | 2.83 | | |
+| model_f3db: model against transistors (%) | at most 5 | 0.93 | 0.98 | 1.13 |
 | thd_stretch (dB) | -150 to -50 | -51.1 | -50.4 | -50.6 |
-| offset_sigma_stretch, 40 seeds (uA), missed | at most 0.2 | 0.251 | | |
+| offset_sigma_stretch, 40 seeds (uA), missed | at most 0.2 | 0.312 | | |
 
-Over 200 seeds at tt the offset is 0.281 uA (`make offset200` at commit db88833, the same
-circuit, `doc/offset_200.rst`).
+Over 200 seeds at tt the offset is 0.272 uA (`make offset200` at commit 3ea3965, the same
+circuit, `doc/offset_200.rst`). The 40 locked seeds are one draw of that spread, and the new
+steering switches and the redrawn mirrors drew them afresh (0.251 uA on the cells before).
 
 Rows that the specification does not hold but this project adds:
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| peak: peaking of Iout/Iin (dB) | at most 0.2 | 0 | 0 | 0.070 |
-| overshoot: full-scale step (%) | at most 6 | 2.21 | 0.92 | 5.22 |
-| offset_sigma_extremes, 200 seeds (uA) | at most 0.4 | | 0.321 | 0.241 |
+| peak: peaking of Iout/Iin (dB) | at most 0.2 | 0 | 0 | 0.077 |
+| overshoot: full-scale step (%) | at most 6 | 2.27 | 0.96 | 5.32 |
+| offset_sigma_extremes, 200 seeds (uA) | at most 0.4 | | 0.310 | 0.232 |
 | vret_shift: vret moved by +-20 uA of output current (mV) | at most 40 | 29.4 | 25.1 | 36.4 |
-| offset_nominal: output at zero input, nominal devices, input-referred (uA) | -0.05 to 0.05 | 0.0023 | -0.0010 | 0.0066 |
-| psr_dc: output per volt of vdd at DC (uA/V) | at most 0.1 | 0.0091 | 0.0116 | 0.0093 |
-| psr_1mhz: output per volt of vdd at 1 MHz (uA/V) | at most 1 | 0.24 | 0.44 | 0.40 |
-| psr_2mhz: output per volt of vdd at 2 MHz (uA/V) | at most 1 | 0.30 | 0.64 | 0.55 |
-| ripple_mean: mean output under a full-scale 2 MHz sine, less that at zero input (uA) | -0.1 to 0.1 | -0.0006 | 0.0010 | 0.0048 |
+| offset_nominal: output at zero input, nominal devices, input-referred (uA) | -0.05 to 0.05 | 0.0024 | -0.0009 | 0.0066 |
+| psr_dc: output per volt of vdd at DC (uA/V) | at most 0.1 | 0.0091 | 0.0114 | 0.0092 |
+| psr_1mhz: output per volt of vdd at 1 MHz (uA/V) | at most 1 | 0.18 | 0.46 | 0.34 |
+| psr_2mhz: output per volt of vdd at 2 MHz (uA/V) | at most 1 | 0.29 | 0.75 | 0.41 |
+| ripple_mean: mean output under a full-scale 2 MHz sine, less that at zero input (uA) | -0.1 to 0.1 | -0.0017 | -0.0020 | 0.0035 |
 | model_gm (uS), one window a corner | 101.8 to 107.5, 113.0 to 119.3, 91.0 to 96.1 | 104.5 | 115.8 | 93.7 |
-| model_fg1, model_fg2: two equal poles of quad and mirrors (MHz) | 9 to 16 | 12.0 | 14.0 | 9.8 |
-| disabled_supply: current at the IP's own vdd pin, en low (uA) | at most 1 | 0.0014 | 0.0011 | 0.0100 |
-| wakeup_time: en rising to ready (us) | at most 20 | 15.8 | 15.9 | 16.9 |
-| wakeup_blank, ramp_fast_blank, ramp_slow_blank: output while ready is low (uA) | at most 0.5 | 0.161 | 0.326 | 0.202 |
-| wakeup_settle, ramp_fast_settle, ramp_slow_settle: from 1 us after ready (uA) | at most 0.2 | 0.006 | 0.020 | 0.008 |
-| loss_ready: ibias lost to ready falling (us) | at most 1 | 0.087 | 0.091 | 0.089 |
-| loss_blank: output while ready is low after ibias is lost (uA) | at most 2 | 0.19 | 0.08 | 0.45 |
-| loss_peak: largest output after ibias is lost (uA), missed and open | at most 20 | 28.4 | 26.0 | 29.5 |
+| model_fg1, model_fg2: two equal poles of quad and mirrors (MHz) | 9 to 16 | 11.9 | 14.0 | 9.8 |
+| disabled_supply: current at the IP's own vdd pin, en low (uA) | at most 1 | 0.0014 | 0.0011 | 0.0140 |
+| wakeup_time: en rising to ready (us) | at most 20 | 15.8 | 15.9 | 17.0 |
+| wakeup_blank, ramp_fast_blank, ramp_slow_blank: output before ready rises (uA) | at most 0.5 | 0.313 | 0.207 | 0.323 |
+| wakeup_settle, ramp_fast_settle, ramp_slow_settle: from 1 us after ready (uA) | at most 0.2 | 0.009 | 0.025 | 0.009 |
+| wakeup_valid, ramp_fast_valid, ramp_slow_valid: output off its reference with ready high (uA) | at most 1 | 0.014 | 0.043 | 0.009 |
+| en_pulse_valid: en low for 20 ns and 2 us (uA) | at most 1 | 0.111 | 0.095 | 0.105 |
+| dip_valid: vdd down to 2.3 V for 30 ns and 2.5 V for 10 us (uA), missed and open | at most 1 | 15.6 | 18.4 | 16.0 |
+| loss_ready: ibias lost to ready falling (us) | at most 1 | 0.037 | 0.033 | 0.039 |
+| loss_blank: output from 100 ns after ready falls (uA) | at most 2 | 0.31 | 0.21 | 0.33 |
+| loss_valid: output off its reference with ready high, ibias lost (uA) | at most 2 | 1.67 | 1.56 | 1.44 |
+| loss_peak: largest output after ibias is lost, 0 and 10 uA of input (uA) | at most 20 | 10.0 | 10.0 | 10.0 |
 
-The drawn core's own configuration, `signoff/core.toml`, holds extracted gm within 0.5% of the
-schematic's at each corner (104.5 / 115.8 / 93.7 uS), the excess phase within 0.5 degrees of the
-schematic's (19.09 / 16.33 / 23.12 degrees), and the lag difference between xp and xn under
-0.5 degrees (0.26 at most), with SIGNOFF PASS in the same CI run. At DC, every saturated device
-keeps 100 mV or more over Vdsat at rest and at +-20 uA at the three corners and nine crossings
-(`make headroom` at commit f0a8e2f, `doc/headroom.rst`, schematic, least 103 mV). Under
-full-scale sines at 2 MHz, and at 1 MHz at the hot 3.0 V crossings, the mirror stacks at z1 fall
-short of 100 mV (least -34 mV), which is listed as open. Every row is also met at the nine
-crossings except `loss_peak` (`make crossings` at commit db88833, `doc/crossings.rst`). The block
-figures and the supply path, traced node by node, are in `doc/design_notes.rst`.
+Each event row takes the worst of 0, 10 and 20 uA of differential input. The drawn core's own
+configuration, `signoff/core.toml`, holds extracted gm within 0.5% of the schematic's at each
+corner (104.5 / 115.8 / 93.7 uS), the excess phase within 0.5 degrees of the schematic's
+(19.17 / 16.40 / 23.20 degrees), the lag difference between xp and xn under 0.5 degrees (0.26 at
+most) and the zero-input xp and xn currents under 20 nA (5.4 nA at most), with SIGNOFF PASS.
+`make core_rc` runs the same bench with the wiring's resistance extracted (design notes,
+Extracted core). At DC, every saturated device keeps 100 mV or more over Vdsat at rest and at
++-20 uA at the three corners and nine crossings (`make headroom`, `doc/headroom.rst`, schematic,
+least 103 mV). Under full-scale sines at 2 MHz, and at 1 MHz at the hot 3.0 V crossings, the
+mirror stacks at z1 fall short of 100 mV (least -33 mV), which is listed as open. The crossings
+are in `doc/crossings.rst`, and the block figures and the supply path, traced node by node, in
+`doc/design_notes.rst`.
 
 ## Ports
 
@@ -147,6 +154,7 @@ in `signoff/pending`.
 | `make crossings` | runs every row at the crossings of the specification's ranges and writes `doc/crossings.rst` (not part of CI) |
 | `make headroom` | runs the headroom bench at the three corners and the crossings, at DC and under full-scale 1 and 2 MHz sines, and writes `doc/headroom.rst` (not part of CI) |
 | `make offset200` | runs the offset bench over 200 seeds at tt and writes `doc/offset_200.rst` (not part of CI) |
+| `make core_rc` | runs the core's bench with the wiring's resistance extracted, from a scratch configuration in `build/core_rc/` (not part of CI) |
 | `make pictures` | draws the layout pictures in `doc/` |
 | `make datasheet` | runs the datasheet testbenches and the model records, and rebuilds the curves, fragments and table of `doc/datasheet.rst` from the last `make signoff` (not part of CI) |
 
@@ -156,9 +164,10 @@ CI is `.ci/run`, which installs what it uses, runs `make test` and prints `signo
 
 `signoff/pending` lists every row that is not met yet, with its best figure and reason, and every
 part that is not built yet: the gm trim, the leaf schematics drawn to show their topology, the
-datasheet's rebuild, a smooth release of the output after `ready` rises (row `loss_peak`), and
-the headroom of the mirror stacks at z1 under full-scale sines at 2 MHz and, at the hot 3.0 V
-crossings, at 1 MHz (`headroom_ac`). CI prints it at the end of every run.
+datasheet's rebuild, the output under fast supply dips (row `dip_valid`), the core's figures with
+the wiring's resistance (`core_rc`), and the headroom of the mirror stacks at z1 under full-scale
+sines at 2 MHz and, at the hot 3.0 V crossings, at 1 MHz (`headroom_ac`). CI prints it at the end
+of every run.
 
 ## Sources
 
