@@ -127,8 +127,8 @@ about 20 ns later; from 100 ns after `ready` falls until it rises again the outp
 settle time of 7 to 9 us again. A loss of `ibias` moves the output by about 1 uA before any
 detector can see it, so for that event the limit is 2 uA.
 
-Note that a supply step of about 1 V in 10 ns moves the output by about 5 uA within its first
-nanosecond, before `ready` can fall (row `dip_valid`, open). Keep fast supply steps off `vdd`, or
+Note that a supply step of 0.8 V or more in 10 ns moves the output by 2 to 18 uA before `ready`
+can fall, about 5 uA of it within the first nanosecond (row `dip_valid`, open). Keep fast supply steps off `vdd`, or
 ignore the comparator for about 100 ns after one. The enable and its figures are in
 `doc/design_notes.rst` (Enable and ready).
 
