@@ -180,7 +180,7 @@ of every run.
 | `bench/` | filter testbenches and their shared parts, the core bench, the crossings configuration; block testbenches in `bench/block/` |
 | `signoff/` | the sign-off configurations of the filter and of its drawn core, the locked limits and the pending list |
 | `tests/` | tests of the project's scripts, their cases, and the planted faults |
-| `doc/` | design notes, design review table, design failures |
+| `doc/` | design notes, design review table, design failures, and the records of the attempts behind a row that stays open (`records/`) |
 
 The quad follows "A new, improved CMOS realization of CDTA and its filter applications"
 (section 3).
