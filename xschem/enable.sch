@@ -231,7 +231,7 @@ N 940 590 940 610 {lab=vcg2}
 C {lab_pin.sym} 940 610 1 0 {name=l44 lab=vcg2}
 
 T {bias good} 1000 -300 0 0 0.4 0.4 {}
-T {biaslow rises once the vbn copy has lost about 14% of its current, so a loss of ibias is seen early} 1000 -270 0 0 0.2 0.2 {layer=8}
+T {biaslow rises once the vbn copy has lost about 10% of its current, so a loss of ibias is seen early} 1000 -270 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 -180 0 0 {name=MPAS W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 T {adds MPAH while not good, for hysteresis} 1200 -200 0 0 0.2 0.2 {layer=8}
 N 1180 -210 1180 -230 {lab=vdd}
@@ -243,8 +243,8 @@ C {lab_pin.sym} 1120 -180 2 0 {name=l47 lab=good}
 N 1180 -150 1180 -120 {lab=ah}
 N 1180 -120 1180 -90 {lab=ah}
 C {lab_pin.sym} 1180 -120 0 0 {name=l220 lab=ah}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 -60 0 0 {name=MPA W=16.5 L=2 nf=1 mult=1 ad=4.785 as=4.785 pd=33.58 ps=33.58 nrd=0.019333 nrs=0.019333 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-T {vbp copy, about 8.6 uA} 920 -110 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 -60 0 0 {name=MPA W=17.3 L=2 nf=1 mult=1 ad=5.017 as=5.017 pd=35.18 ps=35.18 nrd=0.016763 nrs=0.016763 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {vbp copy, about 9 uA} 920 -110 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 -60 0 0 {name=MPAH W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 -60 0 0 {name=MPAR W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 T {defines biaslow while asleep} 1300 -110 0 0 0.2 0.2 {layer=8}
@@ -735,7 +735,7 @@ ramp low} 4880 720 0 0 0.2 0.2 {layer=8}
 T {steer} 5120 -300 0 0 0.4 0.4 {}
 T {steer = not release and not fedb: the xp copy goes into vret
 only once follower A is fed} 5120 -270 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5200 -120 0 0 {name=MPST1 W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5200 -120 0 0 {name=MPST1 W=0.42 L=10 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 5220 -150 5220 -170 {lab=vdd}
 C {lab_pin.sym} 5220 -170 3 0 {name=l313 lab=vdd}
 N 5220 -120 5240 -120 {lab=vdd}
@@ -745,7 +745,7 @@ C {lab_pin.sym} 5160 -120 2 0 {name=l315 lab=release}
 N 5220 -90 5220 -60 {lab=sp}
 N 5220 -60 5220 -30 {lab=sp}
 C {lab_pin.sym} 5220 -60 2 0 {name=l316 lab=sp}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5200 0 0 0 {name=MPST2 W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5200 0 0 0 {name=MPST2 W=0.42 L=10 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 5220 0 5240 0 {lab=vdd}
 C {lab_pin.sym} 5240 0 0 0 {name=l317 lab=vdd}
 N 5160 0 5180 0 {lab=fedb}
@@ -769,8 +769,8 @@ N 5220 90 5220 150 {lab=steer}
 N 5220 90 5340 90 {lab=steer}
 N 5340 90 5340 150 {lab=steer}
 N 5340 90 5460 90 {lab=steer}
-T {long and weak, so steer
-moves with soft edges} 5160 260 0 0 0.2 0.2 {layer=8}
+T {long and weak, so steer moves with soft edges
+and xpi comes off its rail gently when first steered} 5160 260 0 0 0.2 0.2 {layer=8}
 
 T {live and dead} 0 660 0 0 0.4 0.4 {}
 T {live follows good up at once and down about 60 ns later, so a short loss of good
