@@ -462,3 +462,20 @@ The release delay's capacitor first sat from ``readyd`` to vss. On a 1 us supply
 ``readyd`` low while vdd rose, so ``release`` followed vdd and passed the xp copy to iout for about
 20 ns near 1.1 V of supply: ``ramp_fast_blank`` read 4.8, 6.3 and 2.6 uA at tt, ss_cold and
 ff_hot (schematic). The capacitor now sits from ``readyd`` to vdd, so the delay starts blanked.
+
+Blank and loss rows at the fast, cold, 3.6 V crossing
+-----------------------------------------------------
+
+``make crossings`` at commit 378ab89 met every row at the three corners, but at fast, -40 C,
+3.6 V it read ``wakeup_blank`` 0.58 uA and ``ramp_fast_blank`` 0.66 uA against 0.5, and
+``loss_valid`` 2.10 uA against 2 (``doc/crossings.rst``). The blank peaks came 3.3 us before
+ready, when the xp copy is first steered into vret and xpi comes off its rail, and its step
+coupled into iout through the run switch. The steer line's pull-ups were lengthened from 4 to
+10 um, and the peaks fell to 0.33 and 0.40 uA. For the loss, ready fell 35 ns after ibias did,
+by which time 20 uA of output had moved 2.1 uA. Halving the bias-good pair's length to 1 um, which
+halves the capacitance of its output node, brought ready's fall to 10 to 17 ns but shifted the
+pair's ratio so far that bias-good never asserted at ss_cold. The pair stays at L = 2 um, with
+the vbp copy widened from 16.5 to 17.3 um, so that biaslow rises once the vbn copy has lost 10%
+of its current: ready then falls 28 to 34 ns after the loss, and ``loss_valid`` reads 1.55 uA at
+that crossing (``signoff sim bench/crossings.toml ibias_loss`` on the working tree after commit
+378ab89, drawn core extracted).
