@@ -404,5 +404,6 @@ plan, except where a bench is named.
        detector can trip.
      - a 1 uA limit that cannot be met
      - The ready-high limit for a loss of ibias is 2 uA; the bias-good threshold moved from 78%
-       to 86% of the vbn copy's current, so ready falls 33 to 39 ns after the loss.
+       to 90% of the vbn copy's current, so ready falls 28 to 36 ns after the loss over the
+       corners and crossings.
      - row ``loss_valid``

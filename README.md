@@ -81,17 +81,21 @@ Rows that the specification does not hold but this project adds:
 | model_fg1, model_fg2: two equal poles of quad and mirrors (MHz) | 9 to 16 | 11.9 | 14.0 | 9.8 |
 | disabled_supply: current at the IP's own vdd pin, en low (uA) | at most 1 | 0.0014 | 0.0011 | 0.0140 |
 | wakeup_time: en rising to ready (us) | at most 20 | 15.8 | 15.9 | 17.0 |
-| wakeup_blank, ramp_fast_blank, ramp_slow_blank: output before ready rises (uA) | at most 0.5 | 0.313 | 0.207 | 0.323 |
+| wakeup_blank, ramp_fast_blank, ramp_slow_blank: output before ready rises (uA) | at most 0.5 | 0.160 | 0.115 | 0.196 |
 | wakeup_settle, ramp_fast_settle, ramp_slow_settle: from 1 us after ready (uA) | at most 0.2 | 0.009 | 0.025 | 0.009 |
-| wakeup_valid, ramp_fast_valid, ramp_slow_valid: output off its reference with ready high (uA) | at most 1 | 0.014 | 0.043 | 0.009 |
-| en_pulse_valid: en low for 20 ns and 2 us (uA) | at most 1 | 0.111 | 0.095 | 0.105 |
-| dip_valid: vdd down to 2.3 V for 30 ns and 2.5 V for 10 us (uA), missed and open | at most 1 | 15.6 | 18.4 | 16.0 |
-| loss_ready: ibias lost to ready falling (us) | at most 1 | 0.037 | 0.033 | 0.039 |
-| loss_blank: output from 100 ns after ready falls (uA) | at most 2 | 0.31 | 0.21 | 0.33 |
-| loss_valid: output off its reference with ready high, ibias lost (uA) | at most 2 | 1.67 | 1.56 | 1.44 |
+| wakeup_valid, ramp_fast_valid, ramp_slow_valid: output off its reference with ready high (uA) | at most 1 | 0.015 | 0.044 | 0.010 |
+| en_pulse_valid: en low for 20 ns and 2 us (uA) | at most 1 | 0.112 | 0.095 | 0.107 |
+| dip_valid: vdd down to 2.3 V for 30 ns and 2.5 V for 10 us (uA), missed and open | at most 1 | 13.9 | 18.4 | 15.9 |
+| loss_ready: ibias lost to ready falling (us) | at most 1 | 0.034 | 0.031 | 0.036 |
+| loss_blank: output from 100 ns after ready falls (uA) | at most 2 | 0.16 | 0.26 | 0.17 |
+| loss_valid: output off its reference with ready high, ibias lost (uA) | at most 2 | 1.42 | 1.38 | 1.26 |
 | loss_peak: largest output after ibias is lost, 0 and 10 uA of input (uA) | at most 20 | 10.0 | 10.0 | 10.0 |
 
-Each event row takes the worst of 0, 10 and 20 uA of differential input. The drawn core's own
+Each event row takes the worst of 0, 10 and 20 uA of differential input. The event rows (the
+rows from `wakeup_time` down) are from `signoff sim bench/crossings.toml BENCH` at commit e656b97,
+which trips bias-good at 90% in place of 86% of the vbn copy's current and softens the steer
+line's edges, on the same extracted core; those benches met every row at the nine crossings too,
+except `dip_valid`. The drawn core's own
 configuration, `signoff/core.toml`, holds extracted gm within 0.5% of the schematic's at each
 corner (104.5 / 115.8 / 93.7 uS), the excess phase within 0.5 degrees of the schematic's
 (19.17 / 16.40 / 23.20 degrees), the lag difference between xp and xn under 0.5 degrees (0.26 at
