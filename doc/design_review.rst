@@ -323,8 +323,8 @@ plan, except where a bench is named.
      - a false current-limit trip on every enable and every recovery
      - The xp copy's two halves meet at an inner node, xpi, which a run switch passes to iout and
        a dump switch steers into vret. Every cascode gate and inner node keeps its level while the
-       output is steered away, and the release, about 20 ns after ready, is a step of about
-       10 ns.
+       output is steered away, and the output steps 18 to 50 ns after ready rises
+       (``signoff sim bench/crossings.toml wakeup`` at commit e656b97, extracted core).
      - rows ``wakeup_valid``, ``ramp_fast_valid``, ``ramp_slow_valid``, ``en_pulse_valid`` and
        ``loss_valid`` at every corner with 0, 10 and 20 uA of input (``bench/ready_valid.py``);
        ``loss_peak``
@@ -341,9 +341,9 @@ plan, except where a bench is named.
      - The output was blanked before ready fell: 10.3 uA low for 73 ns with ready high on a fall
        of vdd, and a 13 uA spike 7 ns after en fell, with ready high until 52 ns.
      - a blind comparator while the output is declared valid
-     - Ready falls one gate after good, and the output is steered away about 20 ns after ready
-       falls. The bias lines power down about 50 ns after en and the followers' lines about
-       60 ns after good.
+     - Ready falls one gate after good, and the output is steered away 15 to 42 ns after ready
+       falls (``ibias_loss`` bench in the same run). The bias lines' power-down is delayed by
+       about 50 ns after en and the followers' lines by about 60 ns after good, by sizing.
      - the ready-high rows over the falling edges of the ``ibias_loss``, ``dip`` and
        ``en_pulse`` benches
    * - DR44
@@ -405,5 +405,6 @@ plan, except where a bench is named.
      - a 1 uA limit that cannot be met
      - The ready-high limit for a loss of ibias is 2 uA; the bias-good threshold moved from 78%
        to 90% of the vbn copy's current, so ready falls 28 to 36 ns after the loss over the
-       corners and crossings.
+       corners and crossings (``signoff sim bench/crossings.toml ibias_loss`` at commit e656b97,
+       extracted core).
      - row ``loss_valid``

@@ -479,3 +479,24 @@ the vbp copy widened from 16.5 to 17.3 um, so that biaslow rises once the vbn co
 of its current: ready then falls 28 to 34 ns after the loss, and ``loss_valid`` reads 1.55 uA at
 that crossing (``signoff sim bench/crossings.toml ibias_loss`` on the working tree after commit
 378ab89, drawn core extracted).
+
+The output through a fast supply dip
+------------------------------------
+
+The new ``dip_valid`` row (output within 1 uA of its reference while ready is high, through a
+30 ns dip to 2.3 V and a 10 us dip to 2.5 V, 10 ns edges) was missed by three designs, each
+recorded in ``doc/records/``: a latched ready with transmission-gate steering, nfet steering
+switches alone, and a 3 pF gate from vbpm to vdd. The cause is the output stage's supply
+coupling: a 1 V edge in 10 ns moves iout against vret by about 12 mV in its first nanosecond,
+about 5 uA in the load's 2 pF, before any detector can see the dip. At the return edge of the
+30 ns dip the output also spikes to 65 to 72 uA while ready falls (waveforms of the ``dip`` bench
+at tt and at fast, -40 C, 3.6 V, commit e656b97, extracted core). The row stays open.
+
+The mirrors' switches after the pfets went
+------------------------------------------
+
+Removing the pfet switches from the redrawn mirrors first shorted xp to dump, because the two
+single-finger switch columns, 0.79 um apart, each got a 1.8 um m2 strap at the same height, and
+left two li pieces of the gate joins under their minimum area and spacing (``signoff run
+signoff/core.toml`` on the working tree before commit 87e610f). xp and dump now end on
+their own via pads one track apart, and each gate is joined on a 0.4 um li piece over its finger.

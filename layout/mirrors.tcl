@@ -439,7 +439,7 @@ foreach half $halves {
 # track, and xp and dump cross the ring on m1 to a pad each above the cascode wells' inner edge.
 puts "mirrors: placing switches"
 set nswitch_d [expr {$vss_ring_d - $ring_clear - 0.165 - [pad_d nfet $switch_w]}]
-set switch_strap_d [expr {$pcascode_ring_inner + $ring_clear}]
+set switch_pad_d [expr {$pcascode_ring_inner + $ring_clear}]
 set switch_end [contact_d $switch_w]
 set nf_n [llength $nswitch_row]
 set nnets [column_nets $nswitch_row $nswitch_columns xpi]
@@ -453,15 +453,15 @@ for {set k 0} {$k <= $nf_n} {incr k} {
         via1 $x $track_d(xpi)
         reach xpi $x
     } else {
-        set y [expr {$switch_strap_d + ($net eq "dump" ? $track_pitch : 0.0)}]
+        set y [expr {$switch_pad_d + ($net eq "dump" ? $track_pitch : 0.0)}]
         leave $x [expr {$nswitch_d + $switch_end}] $y
         via1 $x $y
-        set switch_end_of($net) [list $x $y]
+        set switch_pad($net) [list $x $y]
     }
 }
 
 # Join each device's gates on li and bring them to m1 over one of their fingers for the label
-proc join_gates {row x0 l y side column_of} {
+proc join_gates {row x0 l y side finger_of} {
     set nf [llength $row]
     set j 0
     while {$j < $nf} {
@@ -471,7 +471,7 @@ proc join_gates {row x0 l y side column_of} {
         set x1 [finger_x $x0 $l $nf $j]
         set x2 [finger_x $x0 $l $nf $last]
         rect li [expr {$x1 - 0.2}] [expr {$y - 0.085}] [expr {$x2 + 0.2}] [expr {$y + 0.085}]
-        set x [finger_x $x0 $l $nf [dict get $column_of $device]]
+        set x [finger_x $x0 $l $nf [dict get $finger_of $device]]
         mcon $x $y
         strip $x $y [expr {$y + $side * 0.6}]
         set ::switch_gate($::gate_net($device)) [list $x [expr {$y + $side * 0.5}]]
@@ -709,7 +709,7 @@ port_label xn m2 [expr {([tcl::mathfunc::min {*}$reach(xn)] + [tcl::mathfunc::ma
 port_label xpi m2 [expr {([tcl::mathfunc::min {*}$reach(xpi)] + [tcl::mathfunc::max {*}$reach(xpi)]) / 2.0}] \
     $track_d(xpi)
 foreach net {xp dump} {
-    port_label $net m2 {*}$switch_end_of($net)
+    port_label $net m2 {*}$switch_pad($net)
 }
 foreach net {run steer} {
     port_label $net m1 {*}$switch_gate($net)

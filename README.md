@@ -124,12 +124,15 @@ are in `doc/crossings.rst`, and the block figures and the supply path, traced no
 The contract with your comparator is that whenever `ready` is high, the output is within 1 uA of
 its reference value: the settled output after `en` rises, a supply ramp or a recovery, and the
 output just before a loss. The first 100 ns after each rise of `ready` are left out, because the
-output is released about 20 ns after `ready` rises, in a step of about 10 ns. On a loss of `en`,
-of `ibias` or of supply headroom, `ready` falls first and the output is steered away from `iout`
-about 20 ns later; from 100 ns after `ready` falls until it rises again the output stays within
-0.5 uA of zero (2 uA after a loss of `ibias`). Any loss of good, even one of 15 ns, runs the whole
-settle time of 7 to 9 us again. A loss of `ibias` moves the output by about 1 uA before any
-detector can see it, so for that event the limit is 2 uA.
+output is released 18 to 50 ns after `ready` rises. On a loss of `en`, of `ibias` or of supply
+headroom, `ready` falls first and the output is steered away from `iout` 15 to 42 ns later; from
+100 ns after `ready` falls until it rises again the output stays within 0.5 uA of zero (2 uA
+after a loss of `ibias`). Any loss of good, even one of 15 ns, runs the whole settle time of about
+7 to 8.5 us again. A loss of `ibias` moves the output by up to 1.55 uA before `ready` falls, so
+for that event the limit is 2 uA. The times are from `signoff sim bench/crossings.toml` of the
+`wakeup` and `ibias_loss` benches at commit e656b97 over the corners and crossings, with the drawn
+core extracted, and the settle time from probes of the same benches at tt and ss_cold on the
+schematic.
 
 Note that a supply step of 0.8 V or more in 10 ns moves the output by 2 to 18 uA before `ready`
 can fall, about 5 uA of it within the first nanosecond (row `dip_valid`, open). Keep fast supply steps off `vdd`, or
