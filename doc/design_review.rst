@@ -8,7 +8,8 @@ plan for the corners, the drawn core and the model. DR22 to DR35 come from a rev
 that met the specification, and DR36 to DR40 from a review of the plan for the work after it.
 DR41 to DR48 come from a review of the headroom, redrawn core and enable landing, which read the
 waveforms around each event, drove the filter at full scale at 1 and 2 MHz and extracted the
-wiring's resistance, and DR49 and DR50 from a review of the plan for the ready contract.
+wiring's resistance, and DR49 and DR50 from a review of the plan for the ready contract. DR54
+comes from a mismatch run of the slow supply ramp.
 Each finding names the failing case, how serious it is, the fix taken, and the test or run of
 this project that covers it. Where a finding is covered only by a later part, the part is on
 ``signoff/pending``. Figures in the failing-case column are the review's estimates from the
@@ -403,8 +404,13 @@ plan, except where a bench is named.
      - A loss of ibias moves the output by about 1 uA within 40 ns, before a current-comparing
        detector can trip.
      - a 1 uA limit that cannot be met
-     - The ready-high limit for a loss of ibias is 2 uA; the bias-good threshold moved from 78%
-       to 90% of the vbn copy's current, so ready falls 28 to 36 ns after the loss over the
-       corners and crossings (``signoff sim bench/crossings.toml ibias_loss`` at commit e656b97,
-       extracted core).
+     - The ready-high limit for a loss of ibias is 2 uA. Bias-good copies the ibias node, which
+       falls within nanoseconds while vbn holds, so ready falls 29 to 41 ns after the loss over
+       the corners and crossings, with the output at most 0.51 uA off (``signoff sim
+       bench/crossings.toml ibias_loss`` at commit 6b6209c, extracted core).
      - row ``loss_valid``
+   * - DR54
+     - On a 100 us supply ramp, 4 of 200 mismatch samples at tt never raised ready.
+     - a part never ready
+     - Bias-good copies the fast ibias node, with its threshold 28% below the settled bias.
+     - rows ``ramp_slow_mismatch``, ``ramp_slow_mismatch_extremes``

@@ -500,3 +500,25 @@ single-finger switch columns, 0.79 um apart, each got a 1.8 um m2 strap at the s
 left two li pieces of the gate joins under their minimum area and spacing (``signoff run
 signoff/core.toml`` on the working tree before commit 87e610f). xp and dump now end on
 their own via pads one track apart, and each gate is joined on a 0.4 um li piece over its finger.
+
+Bias-good inside the mismatch spread
+------------------------------------
+
+Under mismatch, 4 of 200 samples at tt never raised ``ready`` on the 100 us supply ramp
+(``signoff sim signoff/bohlin.toml ramp_slow_mismatch --corner tt`` on the enable of commit
+e0f8c5b, extracted core). Bias-good compared a 10 uA copy of ``vbn`` with a copy of ``vbp`` of
+94% of it before good and 82% once good, and the devices of that ratio (the bias cell's MN1 and
+MP1, MPA, MPAH and MNA) spread it by 3.0% at one sigma (a scratch DC deck of those devices, 200
+seeds at tt). On ``en`` or a fast ramp, ``vbp`` lags behind MP9, good asserts early and the
+hysteresis holds it. On a slow ramp the lines track each other, so the settled ratio decides, and
+a sample 6% off never became ready.
+
+A threshold further from the settled bias was too slow on ``vbn``, which carries about 2.3 pF of
+gates and sags slowly through MN0. With MPA at 12.6 um, ``ready`` fell 52 to 54 ns after a loss
+of ``ibias`` and the output had moved 3.5 to 4.4 uA (a scratch copy of the ``ibias_loss`` bench
+with 20 uA of input at tt and at fast, -40 C, 3.6 V). MNA now copies the ``ibias`` node itself,
+and ``vbn`` reaches the node through a pass of 14 to 58 kOhm (MNS1B) with a 3.5 pF MIM on the
+line, so on a loss the node falls within nanoseconds while ``vbn`` holds. Without the MIM,
+``psr_2mhz`` rose from 0.75 to 0.88 uA/V at ss_cold. With it, the line woke more slowly and
+``wakeup_time`` read 19.4 us at tt until the weak pass MNS1 was shortened from L = 20 to L = 5.
+MNA on the node also drew 10.4 uA while disabled, until the drain switch MNAS was added.

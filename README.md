@@ -36,33 +36,33 @@ rather than 1/2 and the response stays close to a Butterworth.
 
 ## Results
 
-Every figure below is from `signoff run signoff/bohlin.toml` (signoff 1.6c) at commit 754767e,
+Every figure below is from `signoff run signoff/bohlin.toml` (signoff 1.6c) at commit 6b6209c,
 in which the quad and mirrors of both CDTAs run from their drawn and extracted layouts
 (capacitance only) and every other block, the enable included, from its xschem schematic with
 junction areas. signoff labels every row of this configuration "on the schematic"; the run's
 `cells.spice` shows the two drawn cells extracted. Corners: tt is typical at 3.3 V and 27 C,
 ss_cold is slow at 3.0 V and -40 C with high resistors and capacitors, ff_hot is fast at 3.6 V
-and 125 C with low resistors and capacitors. The commits after it change no cell, only a planted
-slip, the headroom bench's list of switches and documents. The datasheet, `doc/datasheet.rst`,
-is still of commit 0c09b89 and is rebuilt with the model work.
+and 125 C with low resistors and capacitors. The model rows are from `signoff sim
+signoff/bohlin.toml model` at the same commit. The datasheet, `doc/datasheet.rst`, is still of
+commit 0c09b89 and is rebuilt with the model work.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_tt, function: start-up and full-scale step, worst error (%) | at most 3 | 0.162 | 0.155 | 0.186 |
-| f3db (MHz) | 1.4 to 2.8 | 1.974 | 1.815 | 2.187 |
+| function_tt, function: start-up and full-scale step, worst error (%) | at most 3 | 0.161 | 0.151 | 0.186 |
+| f3db (MHz) | 1.4 to 2.8 | 1.974 | 1.814 | 2.187 |
 | dc_gain | 0.98 to 1.02 | 0.9984 | 0.9986 | 0.9980 |
-| offset_sigma, 40 seeds (uA) | at most 0.4 | 0.312 | | |
+| offset_sigma, 40 seeds (uA) | at most 0.4 | 0.271 | | |
 | cm_change (uA) | at most 0.2 | 0.0019 | 0.0040 | 0.0014 |
 | thd (dB) | -150 to -40 | -51.1 | -50.4 | -50.6 |
 | follower_pm, worst of four loops (degrees) | at least 55 | 66.2 | 67.1 | 65.0 |
-| power (mW) | at most 5 | 2.83 | | |
+| power (mW) | at most 5 | 2.82 | | |
 | model_f3db: model against transistors (%) | at most 5 | 0.93 | 0.98 | 1.13 |
 | thd_stretch (dB) | -150 to -50 | -51.1 | -50.4 | -50.6 |
-| offset_sigma_stretch, 40 seeds (uA), missed | at most 0.2 | 0.312 | | |
+| offset_sigma_stretch, 40 seeds (uA), missed | at most 0.2 | 0.271 | | |
 
-Over 200 seeds at tt the offset is 0.272 uA (`make offset200` at commit 3ea3965, the same
-circuit, `doc/offset_200.rst`). The 40 locked seeds are one draw of that spread, and the new
-steering switches and the redrawn mirrors drew them afresh (0.251 uA on the cells before).
+Over 200 seeds at tt the offset is 0.268 uA (`make offset200` at commit 6b6209c,
+`doc/offset_200.rst`). The 40 locked seeds are one draw of that spread, and every new instance
+draws them afresh.
 
 Rows that the specification does not hold but this project adds:
 
@@ -70,32 +70,31 @@ Rows that the specification does not hold but this project adds:
 |---|---|---|---|---|
 | peak: peaking of Iout/Iin (dB) | at most 0.2 | 0 | 0 | 0.077 |
 | overshoot: full-scale step (%) | at most 6 | 2.27 | 0.96 | 5.32 |
-| offset_sigma_extremes, 200 seeds (uA) | at most 0.4 | | 0.310 | 0.232 |
+| offset_sigma_extremes, 200 seeds (uA) | at most 0.4 | | 0.306 | 0.229 |
 | vret_shift: vret moved by +-20 uA of output current (mV) | at most 40 | 29.4 | 25.1 | 36.4 |
 | offset_nominal: output at zero input, nominal devices, input-referred (uA) | -0.05 to 0.05 | 0.0024 | -0.0009 | 0.0066 |
 | psr_dc: output per volt of vdd at DC (uA/V) | at most 0.1 | 0.0091 | 0.0114 | 0.0092 |
-| psr_1mhz: output per volt of vdd at 1 MHz (uA/V) | at most 1 | 0.18 | 0.46 | 0.34 |
-| psr_2mhz: output per volt of vdd at 2 MHz (uA/V) | at most 1 | 0.29 | 0.75 | 0.41 |
+| psr_1mhz: output per volt of vdd at 1 MHz (uA/V) | at most 1 | 0.21 | 0.45 | 0.38 |
+| psr_2mhz: output per volt of vdd at 2 MHz (uA/V) | at most 1 | 0.32 | 0.62 | 0.46 |
 | ripple_mean: mean output under a full-scale 2 MHz sine, less that at zero input (uA) | -0.1 to 0.1 | -0.0017 | -0.0020 | 0.0035 |
 | model_gm (uS), one window a corner | 101.8 to 107.5, 113.0 to 119.3, 91.0 to 96.1 | 104.5 | 115.8 | 93.7 |
 | model_fg1, model_fg2: two equal poles of quad and mirrors (MHz) | 9 to 16 | 11.9 | 14.0 | 9.8 |
-| disabled_supply: current at the IP's own vdd pin, en low (uA) | at most 1 | 0.0014 | 0.0011 | 0.0140 |
-| wakeup_time: en rising to ready (us) | at most 20 | 15.8 | 15.9 | 17.0 |
-| wakeup_blank, ramp_fast_blank, ramp_slow_blank: output before ready rises (uA) | at most 0.5 | 0.160 | 0.115 | 0.196 |
-| wakeup_settle, ramp_fast_settle, ramp_slow_settle: from 1 us after ready (uA) | at most 0.2 | 0.009 | 0.025 | 0.009 |
-| wakeup_valid, ramp_fast_valid, ramp_slow_valid: output off its reference with ready high (uA) | at most 1 | 0.015 | 0.044 | 0.010 |
-| en_pulse_valid: en low for 20 ns and 2 us (uA) | at most 1 | 0.112 | 0.095 | 0.107 |
-| dip_valid: vdd down to 2.3 V for 30 ns and 2.5 V for 10 us (uA), missed and open | at most 1 | 13.9 | 18.4 | 15.9 |
-| loss_ready: ibias lost to ready falling (us) | at most 1 | 0.034 | 0.031 | 0.036 |
-| loss_blank: output from 100 ns after ready falls (uA) | at most 2 | 0.16 | 0.26 | 0.17 |
-| loss_valid: output off its reference with ready high, ibias lost (uA) | at most 2 | 1.42 | 1.38 | 1.26 |
+| disabled_supply: current at the IP's own vdd pin, en low (uA) | at most 1 | 0.0014 | 0.0011 | 0.0150 |
+| wakeup_time: en rising to ready (us) | at most 20 | 15.2 | 14.9 | 16.4 |
+| wakeup_blank, ramp_fast_blank, ramp_slow_blank: output before ready rises (uA) | at most 0.5 | 0.161 | 0.112 | 0.173 |
+| wakeup_settle, ramp_fast_settle, ramp_slow_settle: from 1 us after ready (uA) | at most 0.2 | 0.008 | 0.025 | 0.009 |
+| wakeup_valid, ramp_fast_valid, ramp_slow_valid: output off its reference with ready high (uA) | at most 1 | 0.014 | 0.042 | 0.011 |
+| ramp_slow_mismatch, ramp_slow_mismatch_extremes: ready's rise on the 100 us ramp, every one of 200 seeds at tt and 20 at each extreme (us) | at most 120 | 91.9 to 96.9 | 99.8 to 102.6 | 85.7 to 89.1 |
+| en_pulse_valid: en low for 20 ns and 2 us (uA) | at most 1 | 0.100 | 0.084 | 0.084 |
+| dip_valid: vdd down to 2.3 V for 30 ns and 2.5 V for 10 us (uA), missed and open | at most 1 | 10.3 | 18.4 | 16.7 |
+| loss_ready: ibias lost to ready falling (us) | at most 1 | 0.034 | 0.029 | 0.038 |
+| loss_blank: output from 100 ns after ready falls (uA) | at most 2 | 0.16 | 0.25 | 0.17 |
+| loss_valid: output off its reference with ready high, ibias lost (uA) | at most 2 | 0.21 | 0.17 | 0.25 |
 | loss_peak: largest output after ibias is lost, 0 and 10 uA of input (uA) | at most 20 | 10.0 | 10.0 | 10.0 |
 
-Each event row takes the worst of 0, 10 and 20 uA of differential input. The event rows (the
-rows from `wakeup_time` down) are from `signoff sim bench/crossings.toml BENCH` at commit e656b97,
-which trips bias-good at 90% in place of 86% of the vbn copy's current and softens the steer
-line's edges, on the same extracted core; those benches met every row at the nine crossings too,
-except `dip_valid`. The drawn core's own
+Each event row takes the worst of 0, 10 and 20 uA of differential input, except the mismatch
+rows, which run 20 uA. The event benches met every row at the nine crossings too, except
+`dip_valid` (`signoff sim bench/crossings.toml BENCH` at commit 6b6209c). The drawn core's own
 configuration, `signoff/core.toml`, holds extracted gm within 0.5% of the schematic's at each
 corner (104.5 / 115.8 / 93.7 uS), the excess phase within 0.5 degrees of the schematic's
 (19.17 / 16.40 / 23.20 degrees), the lag difference between xp and xn under 0.5 degrees (0.26 at
@@ -124,17 +123,18 @@ are in `doc/crossings.rst`, and the block figures and the supply path, traced no
 The contract with your comparator is that whenever `ready` is high, the output is within 1 uA of
 its reference value: the settled output after `en` rises, a supply ramp or a recovery, and the
 output just before a loss. The first 100 ns after each rise of `ready` are left out, because the
-output is released 18 to 50 ns after `ready` rises. On a loss of `en`, of `ibias` or of supply
-headroom, `ready` falls first and the output is steered away from `iout` 15 to 42 ns later; from
-100 ns after `ready` falls until it rises again the output stays within 0.5 uA of zero (2 uA
-after a loss of `ibias`). Any loss of good, even one of 15 ns, runs the whole settle time of about
-7 to 8.5 us again. A loss of `ibias` moves the output by up to 1.55 uA before `ready` falls, so
-for that event the limit is 2 uA. The times are from `signoff sim bench/crossings.toml` of the
-`wakeup` and `ibias_loss` benches at commit e656b97 over the corners and crossings, with the drawn
-core extracted, and the settle time from probes of the same benches at tt and ss_cold on the
-schematic.
+output reaches half its step 17 to 56 ns after `ready` rises. On a loss of `en`, of `ibias` or of
+supply headroom, `ready` falls first and the output is steered away from `iout`, halfway to zero
+15 to 47 ns later; from 100 ns after `ready` falls until it rises again the output stays within
+0.5 uA of zero (2 uA after a loss of `ibias`). Any loss of good, even one of 15 ns, runs the whole
+settle time of about 7 to 8.5 us again. A loss of `ibias` is seen on the `ibias` node within
+nanoseconds, and the output moves by at most 0.51 uA before `ready` falls 29 to 41 ns after the
+loss; for that event the limit is 2 uA. The times are from `signoff sim bench/crossings.toml` of
+the `wakeup` and `ibias_loss` benches at commit 6b6209c over the corners and crossings, with the
+drawn core extracted, and the settle time from probes of the same benches at tt and ss_cold on
+the schematic.
 
-Note that a supply step of 0.8 V or more in 10 ns moves the output by 2 to 18 uA before `ready`
+Note that a supply step of 0.8 V or more in 10 ns moves the output by 3 to 18 uA before `ready`
 can fall, about 5 uA of it within the first nanosecond (row `dip_valid`, open). Keep fast supply steps off `vdd`, or
 ignore the comparator for about 100 ns after one. The enable and its figures are in
 `doc/design_notes.rst` (Enable and ready).
