@@ -115,10 +115,10 @@ are in `doc/crossings.rst`, and the block figures and the supply path, traced no
 | `iout` | current out | +-20 uA full scale | into your load returned to `vret`; the output voltage is V(iout) - V(vret) |
 | `vret` | voltage out | vrefin at zero output | load return; sources and sinks the output current through an output impedance of 1.2 to 1.7 kOhm (`follower` bench) |
 | `vrefin` | voltage in | 1.1 V | reference for `vret` and the quads, taken through 10 kOhm in the benches |
-| `ibias` | current in | 10 uA sunk | the one bias current, constant over temperature |
+| `ibias` | current in | 10 uA sunk | the one bias current, constant over temperature. f3db follows ibias. The f3db limits are met at 10 uA, and at 11 uA f3db exceeds 2.8 MHz at fast, -40 C, 3.6 V. |
 | `en` | logic in | vdd level, threshold near vdd/2 | high runs the filter; low turns the bias off, keeps `ibias` sunk and holds the output at zero |
 | `ready` | logic out | vdd level | high only while the output is within 1 uA of its settled value (2 uA on a loss of `ibias`); falls first on any loss of `en`, bias or supply headroom |
-| `vdd`, `vss` | supply | 3.0 to 3.6 V | |
+| `vdd`, `vss` | supply | 3.0 to 3.6 V | 3.0 V holds at the typical, slow and fast corners. At the slow-nfet, fast-pfet skew, ready stays low at 3.0 V. |
 
 The contract with your comparator is that whenever `ready` is high, the output is within 1 uA of
 its reference value: the settled output after `en` rises, a supply ramp or a recovery, and the
