@@ -508,17 +508,21 @@ Under mismatch, 4 of 200 samples at tt never raised ``ready`` on the 100 us supp
 (``signoff sim signoff/bohlin.toml ramp_slow_mismatch --corner tt`` on the enable of commit
 e0f8c5b, extracted core). Bias-good compared a 10 uA copy of ``vbn`` with a copy of ``vbp`` of
 94% of it before good and 82% once good, and the devices of that ratio (the bias cell's MN1 and
-MP1, MPA, MPAH and MNA) spread it by 3.0% at one sigma (a scratch DC deck of those devices, 200
-seeds at tt). On ``en`` or a fast ramp, ``vbp`` lags behind MP9, good asserts early and the
-hysteresis holds it. On a slow ramp the lines track each other, so the settled ratio decides, and
-a sample 6% off never became ready.
+MP1, MPA, MPAH and MNA) spread it by 3.0% at one sigma (a scratch DC deck of those devices on the
+schematic, 200 seeds at tt). On ``en`` or a fast ramp, ``vbp`` lags behind MP9, good asserts
+early and the hysteresis holds it. On a slow ramp the lines track each other, so the settled
+ratio decides, and a sample 6% off never became ready.
 
 A threshold further from the settled bias was too slow on ``vbn``, which carries about 2.3 pF of
 gates and sags slowly through MN0. With MPA at 12.6 um, ``ready`` fell 52 to 54 ns after a loss
 of ``ibias`` and the output had moved 3.5 to 4.4 uA (a scratch copy of the ``ibias_loss`` bench
-with 20 uA of input at tt and at fast, -40 C, 3.6 V). MNA now copies the ``ibias`` node itself,
-and ``vbn`` reaches the node through a pass of 14 to 58 kOhm (MNS1B) with a 3.5 pF MIM on the
-line, so on a loss the node falls within nanoseconds while ``vbn`` holds. Without the MIM,
-``psr_2mhz`` rose from 0.75 to 0.88 uA/V at ss_cold. With it, the line woke more slowly and
-``wakeup_time`` read 19.4 us at tt until the weak pass MNS1 was shortened from L = 20 to L = 5.
-MNA on the node also drew 10.4 uA while disabled, until the drain switch MNAS was added.
+with 20 uA of input at tt and at fast, -40 C, 3.6 V, drawn core extracted). MNA now copies the
+``ibias`` node itself, and ``vbn`` reaches the node through a pass of 14 to 58 kOhm (MNS1B) with
+a 3.5 pF MIM on the line, so on a loss the node falls within nanoseconds while ``vbn`` holds. The
+figures that follow are from ``signoff sim`` of the ``psr``, ``wakeup`` and ``disabled`` benches
+on scratch netlists of the enable after commit e0f8c5b, drawn core extracted. Without the MIM,
+``psr_2mhz`` rose from 0.75 to 0.88 uA/V at ss_cold. With it, the line woke more slowly:
+``wakeup_time`` read 19.4 us at tt with the weak pass MNS1 at L = 20, and 19.6 us at slow, 125 C,
+3.0 V with high passives with MNS1 at L = 8. At L = 5 it reads 15.2 us at tt and at most 18.3 us
+at the crossings (commit 6b6209c). MNA on the node also drew 10.4 uA while disabled at tt, until
+the drain switch MNAS was added.
